@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------
+# Makefile  Build and check of the IDSEL library
+# ----------------------------------------------------------------------
+
+CELLS   := idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+TIMED   := $(PYTHON) -m idsel.timed
+CONFIG  := signoff/idsel.toml
+SOURCES := $(wildcard idsel/*.py idsel/cells/*.py idsel/magic/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := build/lef/idsel_site.lef $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all tools gds lef views check unit layout extract signoff pending probe-cold clean
+.DELETE_ON_ERROR:
+
+all: tools gds lef
+
+# ----------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------
+
+tools: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------
+# Layout and abstracts
+# ----------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: cells/%.spice $(SOURCES) | tools
+	$(PYTHON) -m idsel.build $*
+
+lef: $(LEF)
+
+$(LEF) &: $(GDS) $(CELLS:%=cells/%.v) $(CELLS:%=cells/%.spice) | tools
+	$(PYTHON) -m idsel.lef $(CELLS)
+
+# committed views, copied from build/ only when every one is whole
+views: lef
+	$(PYTHON) -m idsel.views install-lef $(CELLS)
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+
+check: tools
+	@rm -f build/times.txt
+	$(TIMED) unit    $(MAKE) --no-print-directory unit
+	$(TIMED) layout  $(MAKE) --no-print-directory gds lef
+	$(TIMED) extract $(MAKE) --no-print-directory extract
+	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@cat build/times.txt
+
+unit: tools
+	$(PYTHON) -m pytest -q tests
+
+extract: gds | tools
+	signoff extract $(CONFIG)
+	$(PYTHON) -m idsel.views extracted $(CELLS)
+
+signoff: gds lef | tools
+	signoff run $(CONFIG) | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# ----------------------------------------------------------------------
+# Probes
+# ----------------------------------------------------------------------
+
+# the kit's .spiceinit is copied into the run folder, never into the tree
+probe-cold: extract
+	rm -rf build/run/probe-cold && mkdir -p build/run/probe-cold
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run/probe-cold/
+	cd build/run/probe-cold && PDK=ihp-sg13g2 ngspice -b ../../../benches/probes/cold_inverter.sp \
+	    | grep -E '^temp' | tee ../../probe-cold.txt
+
+clean:
+	rm -rf build/gds build/lef build/run build/extracted build/signoff build/times.txt

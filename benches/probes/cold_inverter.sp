@@ -1,0 +1,37 @@
+* ----------------------------------------------------------------------
+* cold_inverter.sp  Inverter delay at ss 3.00 V, hot against cold
+* ----------------------------------------------------------------------
+
+.lib cornerMOShv.lib mos_ss
+.include ../../../build/extracted/idsel_inv_1.spice
+
+.param ramp = 5n
+.param load = 1f
+
+Vdd vdd 0 3.0
+Va  a   0 pwl(0 0 1n 0 '1n+ramp' 3.0 30n 3.0 '30n+ramp' 0)
+X1  a   y vdd 0 idsel_inv_1
+C1  y   0 'load'
+
+.tran 2p 60n
+
+.control
+set num_threads = 1
+foreach temperature 125 -40
+  foreach ramp 5n 33.3p
+    foreach load 1f 250f
+      alterparam ramp = $ramp
+      alterparam load = $load
+      reset
+      option temp = $temperature
+      run
+      meas tran fall trig v(a) val=1.5 rise=1 targ v(y) val=1.5 fall=1
+      meas tran rise trig v(a) val=1.5 fall=1 targ v(y) val=1.5 rise=1
+      echo "temp $temperature  ramp $ramp  load $load  fall $&fall  rise $&rise"
+      destroy all
+    end
+  end
+end
+.endc
+
+.end

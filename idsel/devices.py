@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------
+# devices.py  Magic device driver for thick-oxide transistors
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+TYPES    = ("sg13_hv_nmos", "sg13_hv_pmos")
+SEED     = 20261219
+MINIMUM_FINGER = 0.30
+GRID_NM  = 10
+SCRIPT   = Path(__file__).parent / "magic" / "devices.tcl"
+
+
+class DeviceError(RuntimeError):
+    pass
+
+
+def _nanometres(value):
+    return round(value * 1000, 3)
+
+
+@dataclass(frozen=True)
+class Device:
+    type:    str
+    w:       float
+    l:       float = 0.45
+    fingers: int   = 1
+    topc:    int   = 0
+    botc:    int   = 0
+
+    @property
+    def finger_width(self):
+        return round(self.w / self.fingers, 6)
+
+    @property
+    def name(self):
+        kind = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}.get(self.type, "x")
+        w = f"{self.w:.3f}".replace(".", "p")
+        l = f"{self.l:.3f}".replace(".", "p")
+        return f"{kind}_w{w}_l{l}_f{self.fingers}_t{self.topc}b{self.botc}"
+
+    def validate(self):
+        if self.type not in TYPES:
+            raise DeviceError(f"{self.name}: type {self.type} is not one of {', '.join(TYPES)}")
+        if self.fingers < 1:
+            raise DeviceError(f"{self.name}: {self.fingers} fingers")
+        for label, value in (("width", self.w), ("finger width", self.finger_width), ("length", self.l)):
+            nm = _nanometres(value)
+            if nm != int(nm) or int(nm) % GRID_NM:
+                raise DeviceError(f"{self.name}: {label} {value} um is off the {GRID_NM} nm grid")
+        if self.finger_width < MINIMUM_FINGER - 1e-9:
+            raise DeviceError(f"{self.name}: finger width {self.finger_width} um is under {MINIMUM_FINGER} um")
+        if self.topc not in (0, 1) or self.botc not in (0, 1):
+            raise DeviceError(f"{self.name}: topc and botc must be 0 or 1")
+        return self
+
+    def line(self):
+        return (f"{self.name} {self.type} {self.finger_width:.3f} {self.l:.3f} "
+                f"{self.fingers} {self.topc} {self.botc}")
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeviceError("PDK_ROOT is not set")
+    rc = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise DeviceError(f"no Magic set-up for ihp-sg13g2 at {rc}")
+    return rc
+
+
+def generate(devices, run_folder, magic="magic"):
+    """Draw each distinct device once in run_folder; returns {device: gds path}."""
+    unique = []
+    for device in devices:
+        device.validate()
+        if device not in unique:
+            unique.append(device)
+
+    run_folder = Path(run_folder)
+    if run_folder.exists():
+        shutil.rmtree(run_folder)
+    run_folder.mkdir(parents=True)
+    (run_folder / "devices.txt").write_text("".join(d.line() + "\n" for d in unique))
+
+    environment = dict(os.environ,
+                       IDSEL_DEVICE_LIST=str((run_folder / "devices.txt").resolve()),
+                       IDSEL_SEED=str(SEED))
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT.resolve())]
+    try:
+        result = subprocess.run(command, cwd=run_folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise DeviceError(f"Magic is not installed ({magic} not found)") from None
+    except subprocess.TimeoutExpired:
+        raise DeviceError(f"Magic did not finish {', '.join(d.name for d in unique)}") from None
+    (run_folder / "magic.out").write_text(result.stdout + result.stderr)
+
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.startswith("IDSEL-ERROR"):
+            raise DeviceError(f"Magic failed on {line[len('IDSEL-ERROR '):]}")
+        if line.startswith("Error") or "error:" in line.lower():
+            raise DeviceError(f"Magic error while drawing {', '.join(d.name for d in unique)}: {line}")
+    if result.returncode != 0:
+        raise DeviceError(f"Magic exited {result.returncode} while drawing "
+                          f"{', '.join(d.name for d in unique)}")
+
+    paths = {}
+    for device in unique:
+        path = run_folder / f"{device.name}.gds"
+        if not path.is_file() or path.stat().st_size == 0:
+            raise DeviceError(f"Magic wrote no GDS for {device.name}")
+        paths[device] = path
+    return paths
