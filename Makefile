@@ -34,7 +34,7 @@ $(VENV)/installed: requirements.txt
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%.spice $(SOURCES) | tools
+build/gds/%.gds: $(SOURCES) | tools
 	$(PYTHON) -m idsel.build $*
 
 lef: $(LEF)

@@ -9,6 +9,7 @@ from pathlib import Path
 from idsel.cells import GENERATORS
 from idsel.devices import DeviceError
 from idsel.layout import LayoutError
+from idsel.template import TemplateError
 
 
 class BuildError(RuntimeError):
@@ -16,6 +17,7 @@ class BuildError(RuntimeError):
 
 
 def build_cell(name, root=Path(".")):
+    root = Path(root)
     if name not in GENERATORS:
         raise BuildError(f"unknown cell {name}; the library has {', '.join(GENERATORS)}")
     schematic = root / "cells" / f"{name}.spice"
@@ -34,7 +36,7 @@ def main(argv=None):
     try:
         for name in arguments.cells:
             print(f"gds  {build_cell(name)}")
-    except (BuildError, DeviceError, LayoutError) as error:
+    except (BuildError, DeviceError, LayoutError, TemplateError, OSError) as error:
         print(f"idsel.build: {error}", file=sys.stderr)
         return 1
     return 0

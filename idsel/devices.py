@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 TYPES    = ("sg13_hv_nmos", "sg13_hv_pmos")
+LENGTH   = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
 SEED     = 20261219
 MINIMUM_FINGER = 0.30
 GRID_NM  = 10
@@ -52,6 +53,8 @@ class Device:
             nm = _nanometres(value)
             if nm != int(nm) or int(nm) % GRID_NM:
                 raise DeviceError(f"{self.name}: {label} {value} um is off the {GRID_NM} nm grid")
+        if self.l < LENGTH[self.type] - 1e-9:
+            raise DeviceError(f"{self.name}: length {self.l} um is under {LENGTH[self.type]} um")
         if self.finger_width < MINIMUM_FINGER - 1e-9:
             raise DeviceError(f"{self.name}: finger width {self.finger_width} um is under {MINIMUM_FINGER} um")
         if self.topc not in (0, 1) or self.botc not in (0, 1):
@@ -61,6 +64,20 @@ class Device:
     def line(self):
         return (f"{self.name} {self.type} {self.finger_width:.3f} {self.l:.3f} "
                 f"{self.fingers} {self.topc} {self.botc}")
+
+
+def clear_stamps(path):
+    """Zero the dates in the BGNLIB and BGNSTR records of a GDS file."""
+    data = bytearray(path.read_bytes())
+    position = 0
+    while position + 4 <= len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        if length < 4:
+            raise DeviceError(f"{path.name} is not a whole GDS file")
+        if data[position + 2:position + 4] in (b"\x01\x02", b"\x05\x02"):
+            data[position + 4:position + length] = bytes(length - 4)
+        position += length
+    path.write_bytes(bytes(data))
 
 
 def magicrc():
@@ -114,5 +131,9 @@ def generate(devices, run_folder, magic="magic"):
         path = run_folder / f"{device.name}.gds"
         if not path.is_file() or path.stat().st_size == 0:
             raise DeviceError(f"Magic wrote no GDS for {device.name}")
+
+        # Magic stamps each library and structure with the time of the run,
+        # which datestamp does not reach; clear it so the file follows the parameters
+        clear_stamps(path)
         paths[device] = path
     return paths

@@ -163,8 +163,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lef")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
+    texts = {f"{SITE}.lef": site_lef()}
     try:
-        _write(out / f"{SITE}.lef", site_lef())
         for cell in arguments.cells:
             gds = Path("build/gds") / f"{cell}.gds"
             if not gds.is_file():
@@ -173,9 +173,10 @@ def main(argv=None):
             verilog = Path("cells") / f"{cell}.v"
             if not verilog.is_file():
                 raise LefError(f"{cell}: missing Verilog model {verilog}")
-            text = cell_lef(cell, gds, ports, verilog_directions(verilog), source=gds)
-            _write(out / f"{cell}.lef", text)
-            print(f"lef  {out / (cell + '.lef')}")
+            texts[f"{cell}.lef"] = cell_lef(cell, gds, ports, verilog_directions(verilog), source=gds)
+        for name, text in texts.items():
+            _write(out / name, text)
+            print(f"lef  {out / name}")
     except (LefError, OSError) as error:
         print(f"idsel.lef: {error}", file=sys.stderr)
         return 1

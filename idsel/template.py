@@ -37,6 +37,7 @@ RULES = {
     "pSD.j1": 0.40,
     "pSD.k":  0.25,
     "Cnt.a":  0.16,
+    "Cnt.b":  0.18,
     "Cnt.c":  0.07,
     "Cnt.d":  0.07,
     "Cnt.g1": 0.09,
@@ -132,15 +133,20 @@ def violations(t):
     eps = 1e-6
     found = []
 
-    def need(rule, value, minimum, text):
+    def need(rule, value, minimum, text, unit="um"):
         if value < minimum - eps:
-            found.append((rule, f"{text}: {value:.3f} um, rule {minimum:.3f}"))
+            places = 4 if unit == "um2" else 3
+            found.append((rule, f"{text}: {value:.{places}f} {unit}, rule {minimum:.{places}f}"))
 
     # grid and tracks
     for f in fields(t):
         value = getattr(t, f.name)
         if isinstance(value, float) and not _on_grid(value):
             found.append(("grid", f"{f.name} {value} is off the {GRID} um grid"))
+    for box in ("ntie_box", "ptie_psd_box", "ptie_box"):
+        if not all(_on_grid(edge) for edge in getattr(t, box)):
+            edges = ", ".join(f"{edge:.4f}" for edge in getattr(t, box))
+            found.append(("grid", f"{box} ({edges}) is off the {GRID} um grid"))
     if abs(t.site_width - METAL2_PITCH) > eps:
         found.append(("site", f"site width {t.site_width} is not the Metal2 pitch {METAL2_PITCH}"))
     if abs(t.height - t.tracks * METAL1_PITCH) > eps:
@@ -183,8 +189,10 @@ def violations(t):
 
     # tap, N+ tie to VDD
     nx0, ny0, nx1, ny1 = t.ntie_box
-    need("Act.d", t.ntie_width * t.ntie_height, RULES["Act.d"], "N+ tie area")
+    need("Act.d", t.ntie_width * t.ntie_height, RULES["Act.d"], "N+ tie area", "um2")
     need("Cnt.c", (t.ntie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "N+ tie around its contacts")
+    need("Cnt.b", t.ntie_width - 2 * RULES["Cnt.c"] - 2 * RULES["Cnt.a"], RULES["Cnt.b"],
+         "the N+ tie's two contacts apart")
     need("pSD.d1", t.ntie_top_gap - t.psd_overhang, RULES["pSD.d1"],
          "N+ tie to the pSD of the row above")
     need("pSD.d1", nx0 - t.psd_strip, RULES["pSD.d1"], "N+ tie to the pSD strips")
@@ -197,14 +205,14 @@ def violations(t):
     # tap, P+ tie to VSS
     sx0, sy0, sx1, sy1 = t.ptie_psd_box
     px0, py0, px1, py1 = t.ptie_box
-    need("pSD.k", t.ptie_psd_width * t.ptie_psd_height, RULES["pSD.k"], "P+ tie pSD area")
+    need("pSD.k", t.ptie_psd_width * t.ptie_psd_height, RULES["pSD.k"], "P+ tie pSD area", "um2")
     need("pSD.b", 2 * t.ptie_psd_bottom, RULES["pSD.b"], "P+ tie pSD of taps mirrored across VSS")
     need("pSD.j1", t.ptie_psd_bottom + t.nmos_bottom, RULES["pSD.j1"],
          "P+ tie pSD to the NMOS gates of the row below")
     need("pSD.j1", sx0 + t.gate_keepout, RULES["pSD.j1"],
          "P+ tie pSD to the left neighbour's NMOS gates")
     need("pSD.c1", min(px0 - sx0, py0 - sy0), RULES["pSD.c1"], "pSD around the P+ tie")
-    need("Act.d", t.ptie_width * t.ptie_height, RULES["Act.d"], "P+ tie area")
+    need("Act.d", t.ptie_width * t.ptie_height, RULES["Act.d"], "P+ tie area", "um2")
     need("Cnt.c", (t.ptie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "P+ tie around its contact")
     need("Cnt.g2", (t.ptie_psd_height - RULES["Cnt.a"]) / 2, RULES["Cnt.g2"], "pSD over the P+ tie contact")
     need("NW.f1", t.nwell_bottom - py1, RULES["NW.f1"], "NWell to the P+ tie")

@@ -41,8 +41,12 @@ def check_extracted(cells, folder=Path("build/extracted")):
         path = folder / f"{name}.spice"
         if not path.is_file():
             raise ViewError(f"{name}: missing extracted netlist {path}; run signoff extract")
-        if f".subckt {name} ".lower() not in path.read_text().lower():
+        lines = [line.split() for line in path.read_text().lower().splitlines()]
+        heads = [i for i, words in enumerate(lines) if words[:2] == [".subckt", name.lower()]]
+        if not heads:
             raise ViewError(f"{name}: {path} holds no subcircuit {name}")
+        if not any(words[:1] == [".ends"] for words in lines[heads[0]:]):
+            raise ViewError(f"{name}: {path} is cut short before .ends")
     return True
 
 

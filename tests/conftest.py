@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------
+# conftest.py  Shared work folders of the library's tests
+# ----------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from idsel.build import build_cell
+from idsel.cells import GENERATORS
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+
+def _with_cells(root):
+    shutil.copytree(REPOSITORY / "cells", root / "cells")
+    return root
+
+
+@pytest.fixture
+def work(tmp_path):
+    """An empty work folder holding a copy of the committed cells/ folder."""
+    return _with_cells(tmp_path / "work")
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """A work folder in which every cell of the library is built once."""
+    root = _with_cells(tmp_path_factory.mktemp("built"))
+    for name in GENERATORS:
+        build_cell(name, root)
+    return root
