@@ -20,10 +20,10 @@ SECOND = """* second simulation, one point
 .include {schematic}
 .temp {temperature}
 Vdd vdd 0 3.0
-Va  a   0 pwl(0 0 1n 0 6n 3.0 30n 3.0 35n 0)
+Va  a   0 pwl(0 0 1n 0 6n 3.0 20n 3.0 25n 0)
 X1  a   y vdd 0 idsel_inv_1
 C1  y   0 1f
-.tran 2p 60n
+.tran 5p 40n
 .control
 set num_threads = 1
 run

@@ -9,11 +9,11 @@
 .param load = 1f
 
 Vdd vdd 0 3.0
-Va  a   0 pwl(0 0 1n 0 '1n+ramp' 3.0 30n 3.0 '30n+ramp' 0)
+Va  a   0 pwl(0 0 1n 0 '1n+ramp' 3.0 20n 3.0 '20n+ramp' 0)
 X1  a   y vdd 0 idsel_inv_1
 C1  y   0 'load'
 
-.tran 2p 60n
+.tran 5p 40n
 
 .control
 set num_threads = 1
