@@ -132,9 +132,13 @@ class CellLayout:
         activ = region("Activ")
         if activ.is_empty():
             raise LayoutError(f"{self.name}: device {gds} has no Activ")
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if (info.layer, info.datatype) not in LAYERS.values() and not device.shapes(index).is_empty():
+                raise LayoutError(f"{self.name}: device {gds} draws on unexpected layer {info}")
+
         frame = activ.bbox()
         shift = db.Trans(round(activ_left / DBU) - frame.left, round(activ_bottom / DBU) - frame.bottom)
-
         for key, info in LAYERS.items():
             index = source.find_layer(*info)
             if index is None or key in ("Metal1.pin", "Metal1.text", "prBoundary"):
@@ -145,13 +149,8 @@ class CellLayout:
             else:
                 self.top.shapes(self.index[key]).insert(shapes)
 
-        for index in source.layer_indexes():
-            info = source.get_info(index)
-            if (info.layer, info.datatype) not in LAYERS.values() and not device.shapes(index).is_empty():
-                raise LayoutError(f"{self.name}: device {gds} draws on unexpected layer {info}")
-
         gates = (region("GatPoly") & activ).transformed(shift)
-        pads = (region("Metal1")).transformed(shift)
+        pads = region("Metal1").transformed(shift)
         return PlacedDevice(
             _microns(activ.transformed(shift).bbox()),
             sorted(_microns(p.bbox()) for p in gates.each()),
