@@ -21,25 +21,29 @@ The steps of ``make check`` are given in the following table, from the run
 +------------------------------------------+--------+--------+
 | Step                                     | Wall s | CPU s  |
 +==========================================+========+========+
-| unit tests                               | 20.9   | 19.8   |
+| unit tests                               | 10.2   | 9.2    |
 +------------------------------------------+--------+--------+
-| devices, assembly and LEF, four cells    | 2.5    | 2.5    |
+| devices, assembly and LEF, four cells    | 2.3    | 2.3    |
 +------------------------------------------+--------+--------+
-| ``signoff extract``, four cells          | 2.8    | 3.9    |
+| ``signoff extract``, four cells          | 2.9    | 3.9    |
 +------------------------------------------+--------+--------+
-| ``signoff run signoff/idsel.toml``       | 31.0   | 60.3   |
+| ``signoff run signoff/idsel.toml``       | 27.7   | 51.9   |
 +------------------------------------------+--------+--------+
-| ``make check``, whole                    | 57.5   | 86.9   |
+| ``make check``, whole                    | 43.4   | 67.6   |
 +------------------------------------------+--------+--------+
+
+``signoff run`` varies from run to run. An earlier local run of ``make check`` and the run inside
+``.ci/run`` below each took 31.0 s of wall time for it, with 60.3 s and 58.7 s of CPU, and the
+budget below uses the slower figures.
 
 ``make`` from a fresh clone, which installs KLayout's Python module and pytest into
 ``build/venv`` and then draws the four cells and writes their LEF, took 15.0 s of wall time in
 the run ``taskset -c 0,1 make`` on a new clone. Layout and LEF alone took 2.4 s, against a target
-of two minutes. ``.ci/run`` on a new clone with an empty HOME took 77.1 s of wall time and 105.7 s
-of CPU, of which about 19 s were the installation of system and Python packages.
+of two minutes. ``.ci/run`` on a new clone with an empty HOME took 62.8 s of wall time and 90.3 s
+of CPU, of which about 16 s were the installation of system and Python packages.
 
-The unit tests spend 16 s of their time in the second simulation of the cold probe, which runs
-ngspice ten times, and about 1 s in Magic.
+The unit tests spend 3.7 s of their time in the cold probe and its second simulation, which
+run ngspice three times, and about 3 s in Magic.
 
 3. Checks of ``signoff run``
 ============================
@@ -51,22 +55,22 @@ run's wall time.
 +-------------+--------+---------------------------------------------+
 | Check       | s      | Work                                        |
 +=============+========+=============================================+
-| drc         | 29.8   | the kit's KLayout deck on four cells, each  |
+| drc         | 24.1   | the kit's KLayout deck on four cells, each  |
 |             |        | placed between taps                         |
 +-------------+--------+---------------------------------------------+
-| abutment    | 29.4   | 36 side-by-side junctions in 10 rows        |
+| abutment    | 26.5   | 36 side-by-side junctions in 10 rows        |
 +-------------+--------+---------------------------------------------+
-| lvs         | 2.4    | Magic and netgen on four cells              |
+| lvs         | 2.1    | Magic and netgen on four cells              |
 +-------------+--------+---------------------------------------------+
-| pex         | 2.3    | four extracted netlists                     |
+| pex         | 2.1    | four extracted netlists                     |
 +-------------+--------+---------------------------------------------+
-| lef         | 0.4    | size, site, pins and cover of four LEF      |
+| lef         | 0.2    | size, site, pins and cover of four LEF      |
 +-------------+--------+---------------------------------------------+
 | original    | 0.2    | one cell with devices against 168 kit cells |
 +-------------+--------+---------------------------------------------+
-| logic, spec | 29.8   | the ``rails`` bench at three corners        |
+| logic, spec | 24.4   | the ``rails`` bench at three corners        |
 +-------------+--------+---------------------------------------------+
-| rebuilt     | 0.1    | five LEF files                              |
+| rebuilt     | 0.0    | five LEF files                              |
 +-------------+--------+---------------------------------------------+
 
 The Liberty checks (logic of the inverter, liberty, arcs) and routed did not run in step 1,
@@ -76,11 +80,11 @@ since the Liberty files and the block do not exist yet.
 =========
 
 The plan's budget for one CI run is given in the following table with the lines that step 1
-corrects from its measurements. The drawn checks of ``signoff run`` took 60 s of CPU for four
-cells, 15 s a cell, where the plan set aside 26 s a cell for DRC alone. Scaled by cell count to
+corrects from its measurements. The drawn checks of ``signoff run`` took at most 60 s of CPU for
+four cells, 15 s a cell, where the plan set aside 26 s a cell for DRC alone. Scaled by cell count to
 15 cells, the drawn checks need about 4 CPU minutes in place of the plan's 8. The abutment check
-grows with the number of pairs up to its cap of 500 junctions, and took 29 s of wall time for 36
-of them here. Scaled by junctions, 500 would take about 7 minutes of wall time, which is within
+grows with the number of pairs up to its cap of 500 junctions, and took at most 29 s of wall time
+for 36 of them here. Scaled by junctions, 500 would take about 7 minutes of wall time, which is within
 the corrected line but has to be measured again as cells are added. The other lines stay the
 plan's estimates until the steps that build them measure them.
 
