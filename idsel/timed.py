@@ -20,7 +20,11 @@ def main(argv=None):
     step, command = argv[0], argv[1:]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    status = subprocess.call(command)
+    try:
+        status = subprocess.call(command)
+    except FileNotFoundError:
+        print(f"idsel.timed: {step}: no command {command[0]}", file=sys.stderr)
+        status = 127
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
