@@ -70,13 +70,16 @@ def clear_stamps(path):
     """Zero the dates in the BGNLIB and BGNSTR records of a GDS file."""
     data = bytearray(path.read_bytes())
     position = 0
-    while position + 4 <= len(data):
+    while True:
         length = int.from_bytes(data[position:position + 2], "big")
-        if length < 4:
+        if length < 4 or position + length > len(data):
             raise DeviceError(f"{path.name} is not a whole GDS file")
-        if data[position + 2:position + 4] in (b"\x01\x02", b"\x05\x02"):
+        kind = data[position + 2:position + 4]
+        if kind in (b"\x01\x02", b"\x05\x02"):
             data[position + 4:position + length] = bytes(length - 4)
         position += length
+        if kind == b"\x04\x00":
+            break
     path.write_bytes(bytes(data))
 
 

@@ -7,7 +7,7 @@ import time
 import klayout.db as db
 import pytest
 
-from idsel.devices import Device, DeviceError, generate
+from idsel.devices import Device, DeviceError, clear_stamps, generate
 
 NMOS = Device("sg13_hv_nmos", 0.54)
 PMOS = Device("sg13_hv_pmos", 1.78)
@@ -110,3 +110,11 @@ def test_generate_repeats_the_structure_names(two_runs):
 def test_generate_repeats_the_bytes(two_runs):
     first, second = two_runs
     assert first.read_bytes() == second.read_bytes()
+
+
+def test_clear_stamps_refuses_a_cut_gds(tmp_path):
+    gds = generate([NMOS], tmp_path / "devices")[NMOS]
+    whole = gds.read_bytes()
+    gds.write_bytes(whole[:len(whole) - 3])
+    with pytest.raises(DeviceError, match="not a whole GDS file"):
+        clear_stamps(gds)
