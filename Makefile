@@ -2,17 +2,25 @@
 # Makefile  Build and check of the IDSEL library
 # ----------------------------------------------------------------------
 
-CELLS   := idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
-TIMED   := $(PYTHON) -m idsel.timed
-CONFIG  := signoff/idsel.toml
-SOURCES := $(wildcard idsel/*.py idsel/cells/*.py idsel/magic/*.tcl)
+MANIFEST := cells/library.toml
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+TIMED    := $(PYTHON) -m idsel.timed
+CONFIG   := signoff/idsel.toml
+PENDING  := signoff/pending
+SOURCES  := $(wildcard idsel/*.py idsel/cells/*.py idsel/magic/*.tcl) $(MANIFEST)
+
+# The manifest needs only the standard library, so the system's Python
+# reads it before the tools are installed.
+CELLS := $(shell python3 -m idsel.manifest cells --manifest $(MANIFEST))
+ifeq ($(strip $(CELLS)),)
+$(error no cells: python3 -m idsel.manifest cannot read $(MANIFEST))
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/idsel_site.lef $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all tools gds lef views check unit layout extract signoff pending probe-cold clean
+.PHONY: all tools gds lef views check unit extract signoff pending probe-cold clean
 .DELETE_ON_ERROR:
 
 all: tools gds lef
@@ -39,7 +47,8 @@ build/gds/%.gds: $(SOURCES) | tools
 
 lef: $(LEF)
 
-$(LEF) &: $(GDS) $(CELLS:%=cells/%.v) $(CELLS:%=cells/%.spice) | tools
+$(LEF) &: $(GDS) $(CELLS:%=cells/%.v) $(CELLS:%=cells/%.spice) $(MANIFEST) | tools
+	$(PYTHON) -m idsel.verilog check $(CELLS)
 	$(PYTHON) -m idsel.lef $(CELLS)
 
 # committed views, copied from build/ only when every one is whole
@@ -70,8 +79,8 @@ signoff: gds lef | tools
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
-	@echo "signoff/pending:"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@echo "$(PENDING):"
+	@sed -e '/^[[:space:]]*#/d' -e '/^[[:space:]]*$$/d' $(PENDING)
 
 # ----------------------------------------------------------------------
 # Probes

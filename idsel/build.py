@@ -3,30 +3,53 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import importlib
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
-from idsel.cells import GENERATORS
 from idsel.devices import DeviceError
+from idsel.kit import KitError
 from idsel.layout import LayoutError
-from idsel.template import TemplateError
+from idsel.manifest import MANIFEST, ManifestError, load
+from idsel.template import TEMPLATE, TemplateError, check
 
 
 class BuildError(RuntimeError):
     pass
 
 
-def build_cell(name, root=Path(".")):
+def generator(cell):
+    try:
+        module = importlib.import_module(f"idsel.cells.{cell.generator}")
+    except ModuleNotFoundError:
+        raise BuildError(f"{cell.name}: no generator idsel/cells/{cell.generator}.py") from None
+    if not callable(getattr(module, "draw", None)):
+        raise BuildError(f"{cell.name}: idsel/cells/{cell.generator}.py has no draw()")
+    return module.draw
+
+
+def build_cell(name, root=Path("."), cells=None):
     root = Path(root)
-    if name not in GENERATORS:
-        raise BuildError(f"unknown cell {name}; the library has {', '.join(GENERATORS)}")
+    cells = load(root / MANIFEST) if cells is None else cells
+    if name not in cells:
+        raise BuildError(f"unknown cell {name}; the library has {', '.join(cells)}")
+    cell = cells[name]
     schematic = root / "cells" / f"{name}.spice"
     if not schematic.is_file():
         raise BuildError(f"{name}: missing schematic {schematic}")
-    draw, parameters = GENERATORS[name]
-    run_folder = root / "build" / "run" / "devices" / name
-    cell = draw(name, run_folder, **parameters)
-    return cell.write(root / "build" / "gds" / f"{name}.gds")
+    check(TEMPLATE)
+    draw = generator(cell)
+
+    # A run folder of its own for each build, so that two builds at once
+    # never share Magic's device files; it is kept when the build fails.
+    runs = root / "build" / "run" / "devices"
+    runs.mkdir(parents=True, exist_ok=True)
+    run_folder = Path(tempfile.mkdtemp(prefix=f"{name}.", dir=runs))
+    path = draw(cell, run_folder).write(root / "build" / "gds" / f"{name}.gds")
+    shutil.rmtree(run_folder)
+    return path
 
 
 def main(argv=None):
@@ -34,9 +57,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args(argv)
     try:
+        cells = load()
         for name in arguments.cells:
-            print(f"gds  {build_cell(name)}")
-    except (BuildError, DeviceError, LayoutError, TemplateError, OSError) as error:
+            print(f"gds  {build_cell(name, cells=cells)}")
+    except (BuildError, DeviceError, KitError, LayoutError, ManifestError, TemplateError, OSError) as error:
         print(f"idsel.build: {error}", file=sys.stderr)
         return 1
     return 0

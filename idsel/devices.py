@@ -8,12 +8,14 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-TYPES    = ("sg13_hv_nmos", "sg13_hv_pmos")
-LENGTH   = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
-SEED     = 20261219
+from idsel.kit import MAGICRC, RULES, KitError, kit_file
+
+TYPES          = ("sg13_hv_nmos", "sg13_hv_pmos")
+MINIMUM_LENGTH = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
 MINIMUM_FINGER = 0.30
-GRID_NM  = 10
-SCRIPT   = Path(__file__).parent / "magic" / "devices.tcl"
+GRID_NM        = 10
+SEED           = 20261219
+SCRIPT         = Path(__file__).parent / "magic" / "devices.tcl"
 
 
 class DeviceError(RuntimeError):
@@ -27,34 +29,40 @@ def _nanometres(value):
 @dataclass(frozen=True)
 class Device:
     type:    str
-    w:       float
-    l:       float = 0.45
+    width:   float
+    length:  float = 0.45
     fingers: int   = 1
     topc:    int   = 0
     botc:    int   = 0
 
     @property
     def finger_width(self):
-        return round(self.w / self.fingers, 6)
+        return round(self.width / self.fingers, 6)
 
     @property
     def name(self):
         kind = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}.get(self.type, "x")
-        w = f"{self.w:.3f}".replace(".", "p")
-        l = f"{self.l:.3f}".replace(".", "p")
-        return f"{kind}_w{w}_l{l}_f{self.fingers}_t{self.topc}b{self.botc}"
+        width = f"{self.width:.3f}".replace(".", "p")
+        length = f"{self.length:.3f}".replace(".", "p")
+        return f"{kind}_w{width}_l{length}_f{self.fingers}_t{self.topc}b{self.botc}"
 
     def validate(self):
         if self.type not in TYPES:
             raise DeviceError(f"{self.name}: type {self.type} is not one of {', '.join(TYPES)}")
         if self.fingers < 1:
             raise DeviceError(f"{self.name}: {self.fingers} fingers")
-        for label, value in (("width", self.w), ("finger width", self.finger_width), ("length", self.l)):
-            nm = _nanometres(value)
-            if nm != int(nm) or int(nm) % GRID_NM:
+        for label, value in (("width", self.width), ("finger width", self.finger_width),
+                             ("length", self.length)):
+            nanometres = _nanometres(value)
+            if nanometres != int(nanometres) or int(nanometres) % GRID_NM:
                 raise DeviceError(f"{self.name}: {label} {value} um is off the {GRID_NM} nm grid")
-        if self.l < LENGTH[self.type] - 1e-9:
-            raise DeviceError(f"{self.name}: length {self.l} um is under {LENGTH[self.type]} um")
+        rule = MINIMUM_LENGTH[self.type]
+        try:
+            shortest = RULES[rule]
+        except KitError as error:
+            raise DeviceError(f"{self.name}: {error}") from None
+        if self.length < shortest - 1e-9:
+            raise DeviceError(f"{self.name}: length {self.length} um is under {shortest} um ({rule})")
         if self.finger_width < MINIMUM_FINGER - 1e-9:
             raise DeviceError(f"{self.name}: finger width {self.finger_width} um is under {MINIMUM_FINGER} um")
         if self.topc not in (0, 1) or self.botc not in (0, 1):
@@ -62,7 +70,7 @@ class Device:
         return self
 
     def line(self):
-        return (f"{self.name} {self.type} {self.finger_width:.3f} {self.l:.3f} "
+        return (f"{self.name} {self.type} {self.finger_width:.3f} {self.length:.3f} "
                 f"{self.fingers} {self.topc} {self.botc}")
 
 
@@ -83,16 +91,6 @@ def clear_stamps(path):
     path.write_bytes(bytes(data))
 
 
-def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeviceError("PDK_ROOT is not set")
-    rc = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not rc.is_file():
-        raise DeviceError(f"no Magic set-up for ihp-sg13g2 at {rc}")
-    return rc
-
-
 def generate(devices, run_folder, magic="magic"):
     """Draw each distinct device once in run_folder; returns {device: gds path}."""
     unique = []
@@ -101,33 +99,37 @@ def generate(devices, run_folder, magic="magic"):
         if device not in unique:
             unique.append(device)
 
+    drawn = ", ".join(device.name for device in unique)
     run_folder = Path(run_folder)
     if run_folder.exists():
         shutil.rmtree(run_folder)
     run_folder.mkdir(parents=True)
-    (run_folder / "devices.txt").write_text("".join(d.line() + "\n" for d in unique))
+    (run_folder / "devices.txt").write_text("".join(device.line() + "\n" for device in unique))
 
     environment = dict(os.environ,
                        IDSEL_DEVICE_LIST=str((run_folder / "devices.txt").resolve()),
                        IDSEL_SEED=str(SEED))
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT.resolve())]
+    try:
+        magicrc = kit_file(MAGICRC)
+    except KitError as error:
+        raise DeviceError(str(error)) from None
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT.resolve())]
     try:
         result = subprocess.run(command, cwd=run_folder, env=environment, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True, timeout=300)
     except FileNotFoundError:
         raise DeviceError(f"Magic is not installed ({magic} not found)") from None
     except subprocess.TimeoutExpired:
-        raise DeviceError(f"Magic did not finish {', '.join(d.name for d in unique)}") from None
+        raise DeviceError(f"Magic did not finish {drawn}") from None
     (run_folder / "magic.out").write_text(result.stdout + result.stderr)
 
     for line in (result.stdout + result.stderr).splitlines():
         if line.startswith("IDSEL-ERROR"):
             raise DeviceError(f"Magic failed on {line[len('IDSEL-ERROR '):]}")
         if line.startswith("Error") or "error:" in line.lower():
-            raise DeviceError(f"Magic error while drawing {', '.join(d.name for d in unique)}: {line}")
+            raise DeviceError(f"Magic error while drawing {drawn}: {line}")
     if result.returncode != 0:
-        raise DeviceError(f"Magic exited {result.returncode} while drawing "
-                          f"{', '.join(d.name for d in unique)}")
+        raise DeviceError(f"Magic exited {result.returncode} while drawing {drawn}")
 
     paths = {}
     for device in unique:
@@ -135,8 +137,8 @@ def generate(devices, run_folder, magic="magic"):
         if not path.is_file() or path.stat().st_size == 0:
             raise DeviceError(f"Magic wrote no GDS for {device.name}")
 
-        # Magic stamps each library and structure with the time of the run,
-        # which datestamp does not reach; clear it so the file follows the parameters
+        # Clear the dates in the GDS records. Magic stamps each library and
+        # structure with the time of the run, which its datestamp setting misses.
         clear_stamps(path)
         paths[device] = path
     return paths

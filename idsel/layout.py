@@ -2,12 +2,15 @@
 # layout.py  Cell assembly with klayout.db
 # ----------------------------------------------------------------------
 
+import os
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
 
-from idsel.template import TEMPLATE, RULES
+from idsel.kit import RULES
+from idsel.template import GRID, TEMPLATE
 
 LAYERS = {
     "Activ":       (1, 0),
@@ -32,8 +35,13 @@ class LayoutError(RuntimeError):
     pass
 
 
-def _box(x0, y0, x1, y1):
-    return db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU))
+def _box(left, bottom, right, top):
+    edges = [round(value / DBU) for value in (left, bottom, right, top)]
+    step = round(GRID / DBU)
+    if any(edge % step for edge in edges):
+        drawn = ", ".join(f"{edge * DBU:.3f}" for edge in edges)
+        raise LayoutError(f"box ({drawn}) is off the {GRID} um grid")
+    return db.Box(*edges)
 
 
 def _microns(box):
@@ -68,20 +76,26 @@ class CellLayout:
     # Drawing
     # ------------------------------------------------------------------
 
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.index[layer]).insert(_box(x0, y0, x1, y1))
+    def rect(self, layer, left, bottom, right, top):
+        try:
+            self.top.shapes(self.index[layer]).insert(_box(left, bottom, right, top))
+        except LayoutError as error:
+            raise LayoutError(f"{self.name}: {layer} {error}") from None
 
-    def metal(self, net, x0, y0, x1, y1):
+    def metal(self, net, left, bottom, right, top):
         """Metal1 of a net; the nets of ports become pins."""
-        self.rect("Metal1", x0, y0, x1, y1)
-        self.nets[net].insert(_box(x0, y0, x1, y1))
+        self.rect("Metal1", left, bottom, right, top)
+        self.nets[net].insert(_box(left, bottom, right, top))
 
     def contact(self, x, y):
         half = RULES["Cnt.a"] / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
 
-    def band(self, layer, x0, y0, x1, y1):
-        self.bands[layer].insert(_box(x0, y0, x1, y1))
+    def band(self, layer, left, bottom, right, top):
+        try:
+            self.bands[layer].insert(_box(left, bottom, right, top))
+        except LayoutError as error:
+            raise LayoutError(f"{self.name}: {layer} band {error}") from None
 
     def label(self, net, x, y):
         self.labels[net] = (x, y)
@@ -91,20 +105,20 @@ class CellLayout:
     # ------------------------------------------------------------------
 
     def rails(self):
-        t = self.template
-        half = t.rail_width / 2
-        self.metal("VSS", 0, -half, self.width, half)
-        self.metal("VDD", 0, t.height - half, self.width, t.height + half)
+        vss_bottom, vss_top, vdd_bottom, vdd_top = self.template.rail_edges
+        self.metal("VSS", 0, vss_bottom, self.width, vss_top)
+        self.metal("VDD", 0, vdd_bottom, self.width, vdd_top)
         self.label("VSS", self.width / 2, 0)
-        self.label("VDD", self.width / 2, t.height)
+        self.label("VDD", self.width / 2, self.template.height)
 
     def template_bands(self, nwell_overhang=0.0, psd=True):
-        t = self.template
-        self.band("NWell", -nwell_overhang, t.nwell_bottom,
-                  self.width + nwell_overhang, t.height + t.nwell_overhang)
+        template = self.template
+        self.band("NWell", -nwell_overhang, template.nwell_bottom,
+                  self.width + nwell_overhang, template.height + template.nwell_overhang)
         if psd:
-            self.band("pSD", 0, t.psd_bottom, self.width, t.height + t.psd_overhang)
-        self.band("ThickGateOx", 0, -t.thickox_overhang, self.width, t.height + t.thickox_overhang)
+            self.band("pSD", 0, template.psd_bottom, self.width, template.height + template.psd_overhang)
+        self.band("ThickGateOx", 0, -template.thickox_overhang,
+                  self.width, template.height + template.thickox_overhang)
 
     # ------------------------------------------------------------------
     # Devices
@@ -162,8 +176,7 @@ class CellLayout:
     # ------------------------------------------------------------------
 
     def finish(self, ports):
-        t = self.template
-        clip = _box(0, -10, self.width, t.height + 10)
+        clip = _box(0, -10, self.width, self.template.height + 10)
         for layer in BAND_LAYERS:
             shapes = (self.surrounds[layer] & db.Region(clip)) + self.bands[layer]
             self.top.shapes(self.index[layer]).insert(shapes.merged())
@@ -181,15 +194,22 @@ class CellLayout:
             text = db.Text(port, db.Trans(round(x / DBU), round(y / DBU)))
             self.top.shapes(self.index["Metal1.text"]).insert(text)
 
-        self.top.shapes(self.index["prBoundary"]).insert(_box(0, 0, self.width, t.height))
+        self.top.shapes(self.index["prBoundary"]).insert(_box(0, 0, self.width, self.template.height))
         return self
 
     def write(self, path):
+        """Write the GDS under a name of its own, then rename it into place."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".gds.part")
+        handle, partial = tempfile.mkstemp(prefix=path.name + ".", suffix=".part", dir=path.parent)
+        os.close(handle)
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        self.layout.write(str(partial), options)
-        partial.replace(path)
+        try:
+            self.layout.write(partial, options)
+            os.chmod(partial, 0o644)
+            os.replace(partial, path)
+        finally:
+            if os.path.exists(partial):
+                os.remove(partial)
         return path

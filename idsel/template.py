@@ -4,49 +4,14 @@
 
 from dataclasses import dataclass, fields, replace
 
+from idsel.kit import RULES
+
 
 class TemplateError(ValueError):
     pass
 
 
-# ----------------------------------------------------------------------
-# Kit rules in use
-# ----------------------------------------------------------------------
-
-# Values inside ThickGateOx, from the SG13G2 layout rules, in um and um2.
-RULES = {
-    "NW.a":   0.62,
-    "NW.c1":  0.62,
-    "NW.d1":  0.62,
-    "NW.e1":  0.62,
-    "NW.f1":  0.62,
-    "Act.b":  0.21,
-    "Act.d":  0.122,
-    "TGO.a":  0.27,
-    "TGO.c":  0.34,
-    "Gat.a3": 0.45,
-    "Gat.b":  0.18,
-    "Gat.b1": 0.25,
-    "Gat.c":  0.18,
-    "pSD.a":  0.31,
-    "pSD.b":  0.31,
-    "pSD.c":  0.18,
-    "pSD.c1": 0.03,
-    "pSD.d1": 0.03,
-    "pSD.i1": 0.40,
-    "pSD.j1": 0.40,
-    "pSD.k":  0.25,
-    "Cnt.a":  0.16,
-    "Cnt.b":  0.18,
-    "Cnt.c":  0.07,
-    "Cnt.d":  0.07,
-    "Cnt.g1": 0.09,
-    "Cnt.g2": 0.09,
-    "M1.a":   0.16,
-    "M1.b":   0.18,
-    "M1.e":   0.22,
-}
-
+# Metal1 and Metal2 pitches of the kit's technology LEF
 METAL1_PITCH = 0.42
 METAL2_PITCH = 0.48
 GRID         = 0.005
@@ -93,6 +58,11 @@ class Template:
     ptie_height:         float = 0.30
 
     @property
+    def rail_edges(self):
+        half = self.rail_width / 2
+        return (-half, half, self.height - half, self.height + half)
+
+    @property
     def tracks(self):
         return round(self.height / METAL1_PITCH)
 
@@ -128,109 +98,112 @@ def _on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def violations(t):
-    """Each band or keep-out of t that breaks its rule, as (rule, text)."""
-    eps = 1e-6
+def violations(template):
+    """Each band, edge or keep-out of the template that breaks its rule, as (rule, text)."""
+    tolerance = 1e-6
     found = []
 
     def need(rule, value, minimum, text, unit="um"):
-        if value < minimum - eps:
+        if value < minimum - tolerance:
             places = 4 if unit == "um2" else 3
             found.append((rule, f"{text}: {value:.{places}f} {unit}, rule {minimum:.{places}f}"))
 
     # grid and tracks
-    for f in fields(t):
-        value = getattr(t, f.name)
+    for item in fields(template):
+        value = getattr(template, item.name)
         if isinstance(value, float) and not _on_grid(value):
-            found.append(("grid", f"{f.name} {value} is off the {GRID} um grid"))
-    for box in ("ntie_box", "ptie_psd_box", "ptie_box"):
-        if not all(_on_grid(edge) for edge in getattr(t, box)):
-            edges = ", ".join(f"{edge:.4f}" for edge in getattr(t, box))
+            found.append(("grid", f"{item.name} {value} is off the {GRID} um grid"))
+    for box in ("rail_edges", "ntie_box", "ptie_psd_box", "ptie_box"):
+        if not all(_on_grid(edge) for edge in getattr(template, box)):
+            edges = ", ".join(f"{edge:.4f}" for edge in getattr(template, box))
             found.append(("grid", f"{box} ({edges}) is off the {GRID} um grid"))
-    if abs(t.site_width - METAL2_PITCH) > eps:
-        found.append(("site", f"site width {t.site_width} is not the Metal2 pitch {METAL2_PITCH}"))
-    if abs(t.height - t.tracks * METAL1_PITCH) > eps:
-        found.append(("tracks", f"height {t.height} is not a whole number of {METAL1_PITCH} um tracks"))
+    if abs(template.site_width - METAL2_PITCH) > tolerance:
+        found.append(("site", f"site width {template.site_width} is not the Metal2 pitch {METAL2_PITCH}"))
+    if abs(template.height - template.tracks * METAL1_PITCH) > tolerance:
+        found.append(("tracks", f"height {template.height} is not a whole number of {METAL1_PITCH} um tracks"))
 
     # rails and device bands
-    rail = t.rail_width / 2
-    need("M1.a", t.rail_width, RULES["M1.a"], "rail width")
-    need("M1.e", t.nmos_bottom + t.contact_inset - rail, RULES["M1.e"],
+    half_rail = template.rail_width / 2
+    need("M1.a", template.rail_width, RULES["M1.a"], "rail width")
+    need("M1.e", template.nmos_bottom + template.contact_inset - half_rail, RULES["M1.e"],
          "NMOS source and drain Metal1 to the VSS rail")
-    need("M1.e", t.height - rail - (t.pmos_top - t.contact_inset), RULES["M1.e"],
+    need("M1.e", template.height - half_rail - (template.pmos_top - template.contact_inset), RULES["M1.e"],
          "PMOS source and drain Metal1 to the VDD rail")
-    need("NW.d1", t.nwell_bottom - t.nmos_top, RULES["NW.d1"], "NWell to the NMOS band")
-    need("NW.c1", t.pmos_bottom - t.nwell_bottom, RULES["NW.c1"], "NWell below the PMOS band")
-    need("NW.c1", t.height + t.nwell_overhang - t.pmos_top, RULES["NW.c1"], "NWell above the PMOS band")
-    need("NW.a", t.height + t.nwell_overhang - t.nwell_bottom, RULES["NW.a"], "NWell band height")
-    need("pSD.i1", t.pmos_bottom - t.psd_bottom, RULES["pSD.i1"], "pSD below the PMOS gates")
-    need("pSD.i1", t.height + t.psd_overhang - t.pmos_top, RULES["pSD.i1"], "pSD above the PMOS gates")
-    need("pSD.j1", t.psd_bottom - t.nmos_top, RULES["pSD.j1"], "pSD to the NMOS gates")
-    need("TGO.c", t.thickox_overhang + t.nmos_bottom - RULES["Gat.c"], RULES["TGO.c"],
+    need("NW.d1", template.nwell_bottom - template.nmos_top, RULES["NW.d1"], "NWell to the NMOS band")
+    need("NW.c1", template.pmos_bottom - template.nwell_bottom, RULES["NW.c1"], "NWell below the PMOS band")
+    need("NW.c1", template.height + template.nwell_overhang - template.pmos_top, RULES["NW.c1"], "NWell above the PMOS band")
+    need("NW.a", template.height + template.nwell_overhang - template.nwell_bottom, RULES["NW.a"], "NWell band height")
+    need("pSD.i1", template.pmos_bottom - template.psd_bottom, RULES["pSD.i1"], "pSD below the PMOS gates")
+    need("pSD.i1", template.height + template.psd_overhang - template.pmos_top, RULES["pSD.i1"], "pSD above the PMOS gates")
+    need("pSD.j1", template.psd_bottom - template.nmos_top, RULES["pSD.j1"], "pSD to the NMOS gates")
+    need("TGO.c", template.thickox_overhang + template.nmos_bottom - RULES["Gat.c"], RULES["TGO.c"],
          "ThickGateOx below the NMOS gate poly")
-    need("TGO.c", t.thickox_overhang + t.height - t.pmos_top - RULES["Gat.c"], RULES["TGO.c"],
+    need("TGO.c", template.thickox_overhang + template.height - template.pmos_top - RULES["Gat.c"], RULES["TGO.c"],
          "ThickGateOx above the PMOS gate poly")
-    need("Gat.a3", t.gate_length, RULES["Gat.a3"], "gate length")
-    need("Gat.b", 2 * (t.nmos_bottom - RULES["Gat.c"]), RULES["Gat.b"],
+    need("Gat.a3", template.gate_length, RULES["Gat.a3"], "gate length")
+    need("Gat.b", 2 * (template.nmos_bottom - RULES["Gat.c"]), RULES["Gat.b"],
          "NMOS gate poly of rows mirrored across VSS")
-    need("Gat.b", 2 * (t.height - t.pmos_top - RULES["Gat.c"]), RULES["Gat.b"],
+    need("Gat.b", 2 * (template.height - template.pmos_top - RULES["Gat.c"]), RULES["Gat.b"],
          "PMOS gate poly of rows mirrored across VDD")
 
     # side keep-outs
-    need("Act.b", 2 * t.activ_keepout, RULES["Act.b"], "Activ of side neighbours")
-    need("Gat.b", 2 * t.poly_keepout, RULES["Gat.b"], "GatPoly of side neighbours")
-    need("Gat.b1", 2 * t.gate_keepout, RULES["Gat.b1"], "gates of side neighbours")
-    need("M1.b", 2 * t.metal1_keepout, RULES["M1.b"], "Metal1 of side neighbours")
-    need("M1.e", 2 * t.metal1_wide_keepout, RULES["M1.e"], "wide Metal1 of side neighbours")
-    need("pSD.c", t.psd_strip + t.activ_keepout, RULES["pSD.c"],
+    need("Act.b", 2 * template.activ_keepout, RULES["Act.b"], "Activ of side neighbours")
+    need("Gat.b", 2 * template.poly_keepout, RULES["Gat.b"], "GatPoly of side neighbours")
+    need("Gat.b1", 2 * template.gate_keepout, RULES["Gat.b1"], "gates of side neighbours")
+    need("M1.b", 2 * template.metal1_keepout, RULES["M1.b"], "Metal1 of side neighbours")
+    need("M1.e", 2 * template.metal1_wide_keepout, RULES["M1.e"], "wide Metal1 of side neighbours")
+    need("pSD.c", template.psd_strip + template.activ_keepout, RULES["pSD.c"],
          "tap pSD strip around a neighbour's P+Activ")
-    need("pSD.i1", t.psd_strip + t.gate_keepout, RULES["pSD.i1"],
+    need("pSD.i1", template.psd_strip + template.gate_keepout, RULES["pSD.i1"],
          "tap pSD strip around a neighbour's PMOS gate")
 
     # tap, N+ tie to VDD
-    nx0, ny0, nx1, ny1 = t.ntie_box
-    need("Act.d", t.ntie_width * t.ntie_height, RULES["Act.d"], "N+ tie area", "um2")
-    need("Cnt.c", (t.ntie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "N+ tie around its contacts")
-    need("Cnt.b", t.ntie_width - 2 * RULES["Cnt.c"] - 2 * RULES["Cnt.a"], RULES["Cnt.b"],
+    ntie_left, ntie_bottom, _, ntie_top = template.ntie_box
+    need("Act.d", template.ntie_width * template.ntie_height, RULES["Act.d"], "N+ tie area", "um2")
+    need("Cnt.c", (template.ntie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "N+ tie around its contacts")
+    need("Cnt.b", template.ntie_width - 2 * RULES["Cnt.c"] - 2 * RULES["Cnt.a"], RULES["Cnt.b"],
          "the N+ tie's two contacts apart")
-    need("pSD.d1", t.ntie_top_gap - t.psd_overhang, RULES["pSD.d1"],
+    need("pSD.d1", template.ntie_top_gap - template.psd_overhang, RULES["pSD.d1"],
          "N+ tie to the pSD of the row above")
-    need("pSD.d1", nx0 - t.psd_strip, RULES["pSD.d1"], "N+ tie to the pSD strips")
-    need("NW.e1", nx0 + t.tap_nwell_overhang, RULES["NW.e1"], "NWell beside the N+ tie")
-    need("NW.e1", ny0 - t.nwell_bottom, RULES["NW.e1"], "NWell below the N+ tie")
-    need("NW.e1", t.height + t.nwell_overhang - ny1, RULES["NW.e1"], "NWell above the N+ tie")
-    need("Act.b", 2 * t.ntie_top_gap, RULES["Act.b"], "N+ ties of taps mirrored across VDD")
-    need("pSD.a", t.psd_strip, RULES["pSD.a"], "pSD strip width")
+    need("pSD.d1", ntie_left - template.psd_strip, RULES["pSD.d1"], "N+ tie to the pSD strips")
+    need("NW.e1", ntie_left + template.tap_nwell_overhang, RULES["NW.e1"], "NWell beside the N+ tie")
+    need("NW.e1", ntie_bottom - template.nwell_bottom, RULES["NW.e1"], "NWell below the N+ tie")
+    need("NW.e1", template.height + template.nwell_overhang - ntie_top, RULES["NW.e1"], "NWell above the N+ tie")
+    need("Act.b", 2 * template.ntie_top_gap, RULES["Act.b"], "N+ ties of taps mirrored across VDD")
+    need("pSD.a", template.psd_strip, RULES["pSD.a"], "pSD strip width")
 
     # tap, P+ tie to VSS
-    sx0, sy0, sx1, sy1 = t.ptie_psd_box
-    px0, py0, px1, py1 = t.ptie_box
-    need("pSD.k", t.ptie_psd_width * t.ptie_psd_height, RULES["pSD.k"], "P+ tie pSD area", "um2")
-    need("pSD.b", 2 * t.ptie_psd_bottom, RULES["pSD.b"], "P+ tie pSD of taps mirrored across VSS")
-    need("pSD.j1", t.ptie_psd_bottom + t.nmos_bottom, RULES["pSD.j1"],
+    psd_left, psd_bottom, psd_right, _ = template.ptie_psd_box
+    ptie_left, ptie_bottom, _, ptie_top = template.ptie_box
+    need("pSD.k", template.ptie_psd_width * template.ptie_psd_height, RULES["pSD.k"], "P+ tie pSD area", "um2")
+    need("pSD.b", 2 * template.ptie_psd_bottom, RULES["pSD.b"], "P+ tie pSD of taps mirrored across VSS")
+    need("pSD.j1", template.ptie_psd_bottom + template.nmos_bottom, RULES["pSD.j1"],
          "P+ tie pSD to the NMOS gates of the row below")
-    need("pSD.j1", sx0 + t.gate_keepout, RULES["pSD.j1"],
+    need("pSD.j1", psd_left + template.gate_keepout, RULES["pSD.j1"],
          "P+ tie pSD to the left neighbour's NMOS gates")
-    need("pSD.c1", min(px0 - sx0, py0 - sy0), RULES["pSD.c1"], "pSD around the P+ tie")
-    need("Act.d", t.ptie_width * t.ptie_height, RULES["Act.d"], "P+ tie area", "um2")
-    need("Cnt.c", (t.ptie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "P+ tie around its contact")
-    need("Cnt.g2", (t.ptie_psd_height - RULES["Cnt.a"]) / 2, RULES["Cnt.g2"], "pSD over the P+ tie contact")
-    need("NW.f1", t.nwell_bottom - py1, RULES["NW.f1"], "NWell to the P+ tie")
-    need("pSD.j1", t.tap_width - sx1 + t.gate_keepout, RULES["pSD.j1"],
+    need("pSD.c1", min(ptie_left - psd_left, ptie_bottom - psd_bottom), RULES["pSD.c1"], "pSD around the P+ tie")
+    need("Act.d", template.ptie_width * template.ptie_height, RULES["Act.d"], "P+ tie area", "um2")
+    need("Cnt.c", (template.ptie_height - RULES["Cnt.a"]) / 2, RULES["Cnt.c"], "P+ tie around its contact")
+    need("Cnt.g2", (template.ptie_psd_height - RULES["Cnt.a"]) / 2, RULES["Cnt.g2"], "pSD over the P+ tie contact")
+    need("NW.f1", template.nwell_bottom - ptie_top, RULES["NW.f1"], "NWell to the P+ tie")
+    need("pSD.j1", template.tap_width - psd_right + template.gate_keepout, RULES["pSD.j1"],
          "P+ tie pSD to the right neighbour's NMOS gates")
 
     return found
 
 
-def check(t):
-    found = violations(t)
+def check(template):
+    found = violations(template)
     if found:
-        lines = "\n".join(f"  {rule:7s} {text}" for rule, text in found)
-        raise TemplateError(f"template breaks {len(found)} rule(s):\n{lines}")
-    return t
+        error = TemplateError("template breaks " + "; ".join(f"{rule} ({text})" for rule, text in found))
+        error.found = found
+        raise error
+    return template
 
 
-TEMPLATE = check(Template())
+# Checked by each command before it draws, so that a refused value ends in
+# one line of the command's error rather than a traceback at import.
+TEMPLATE = Template()
 
 
 def with_values(**values):

@@ -3,50 +3,90 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import os
 import shutil
 import sys
+import tempfile
 from pathlib import Path
 
-from idsel.lef import SITE
+import klayout.db as db
+
+from idsel.lef import GENERATED, SITE, site_lef
+from idsel.netlist import NetlistError, subcircuit
+from idsel.template import TEMPLATE
+
+HEADER = GENERATED.split("{source}")[0]
 
 
 class ViewError(RuntimeError):
     pass
 
 
-def _lef_whole(path):
+def _text(path):
     if not path.is_file():
         raise ViewError(f"no built LEF {path}")
-    text = path.read_text()
-    if not text.rstrip().endswith("END LIBRARY"):
-        raise ViewError(f"built LEF {path} is cut short")
+    try:
+        return path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError:
+        raise ViewError(f"built LEF {path} is not UTF-8 text") from None
+
+
+def site_whole(path):
+    if _text(path) != site_lef(TEMPLATE):
+        raise ViewError(f"built LEF {path} is not the site that idsel/lef.py writes")
+    return path
+
+
+def cell_whole(path, cell):
+    """A built cell LEF is whole when it has the writer's header and KLayout reads one macro of the cell from it."""
+    text = _text(path)
+    if not text.startswith(HEADER):
+        raise ViewError(f"built LEF {path} lacks the header of idsel/lef.py")
+    if text.rstrip().splitlines()[-1:] != ["END LIBRARY"]:
+        raise ViewError(f"built LEF {path} is cut short before END LIBRARY")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ViewError(f"built LEF {path} cannot be read: {error}") from None
+    macros = sorted(each.name for each in layout.each_cell())
+    if macros != [cell]:
+        raise ViewError(f"built LEF {path} holds macros {macros}, not just {cell}")
     return path
 
 
 def install_lef(cells, built=Path("build/lef"), committed=Path("lef")):
-    """Copy the site and every cell's LEF, or nothing if one is missing or cut short."""
-    sources = [_lef_whole(built / f"{name}.lef") for name in [SITE] + list(cells)]
+    """Copy the site and every cell's LEF, or nothing if one of them is not whole."""
+    sources = [site_whole(built / f"{SITE}.lef")]
+    sources += [cell_whole(built / f"{name}.lef", name) for name in cells]
     committed.mkdir(parents=True, exist_ok=True)
-    for source in sources:
-        partial = committed / (source.name + ".part")
-        shutil.copyfile(source, partial)
-    for source in sources:
-        (committed / (source.name + ".part")).replace(committed / source.name)
+    staged = []
+    try:
+        for source in sources:
+            handle, partial = tempfile.mkstemp(prefix=source.name + ".", suffix=".part", dir=committed)
+            os.close(handle)
+            staged.append(partial)
+            shutil.copyfile(source, partial)
+            os.chmod(partial, 0o644)
+        for source, partial in zip(sources, staged):
+            os.replace(partial, committed / source.name)
+    finally:
+        for partial in staged:
+            if os.path.exists(partial):
+                os.remove(partial)
     return [committed / source.name for source in sources]
 
 
 def check_extracted(cells, folder=Path("build/extracted")):
-    """Every cell has the netlist that signoff extract writes, with its subcircuit."""
+    """Every cell has the netlist that signoff extract writes, its subcircuit whole."""
     for name in cells:
         path = folder / f"{name}.spice"
         if not path.is_file():
             raise ViewError(f"{name}: missing extracted netlist {path}; run signoff extract")
-        lines = [line.split() for line in path.read_text().lower().splitlines()]
-        heads = [i for i, words in enumerate(lines) if words[:2] == [".subckt", name.lower()]]
-        if not heads:
-            raise ViewError(f"{name}: {path} holds no subcircuit {name}")
-        if not any(words[:1] == [".ends"] for words in lines[heads[0]:]):
-            raise ViewError(f"{name}: {path} is cut short before .ends")
+        try:
+            subcircuit(path, name)
+        except NetlistError as error:
+            raise ViewError(f"{name}: {error}") from None
     return True
 
 

@@ -8,9 +8,11 @@ from pathlib import Path
 import pytest
 
 from idsel.build import build_cell
-from idsel.cells import GENERATORS
+from idsel.manifest import load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
+CASES      = REPOSITORY / "tests" / "cases"
+LIBRARY    = load(REPOSITORY / "cells" / "library.toml")
 
 
 def _with_cells(root):
@@ -28,6 +30,6 @@ def work(tmp_path):
 def built(tmp_path_factory):
     """A work folder in which every cell of the library is built once."""
     root = _with_cells(tmp_path_factory.mktemp("built"))
-    for name in GENERATORS:
+    for name in LIBRARY:
         build_cell(name, root)
     return root

@@ -2,6 +2,7 @@
 # test_devices.py  Device checks and the Magic driver
 # ----------------------------------------------------------------------
 
+import re
 import time
 
 import klayout.db as db
@@ -34,22 +35,22 @@ def activ_box(gds):
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("device, cause", [
-    pytest.param(Device("sg13_hv_nmos", 0.545),           "off the 10 nm grid", id="width off the grid"),
-    pytest.param(Device("sg13_hv_nmos", 0.58, fingers=2), "under 0.3 um",       id="finger under 0.3 um"),
-    pytest.param(Device("nokit_nmos", 0.54),              "type nokit_nmos",    id="type not in the kit"),
-    pytest.param(Device("sg13_hv_nmos", 0.54, l=0.44),    "under 0.45 um",      id="NMOS length under Gat.a3"),
-    pytest.param(Device("sg13_hv_pmos", 1.78, l=0.39),    "under 0.4 um",       id="PMOS length under Gat.a4"),
+    pytest.param(Device("sg13_hv_nmos", 0.545),               "off the 10 nm grid",     id="width off the grid"),
+    pytest.param(Device("sg13_hv_nmos", 0.58, fingers=2),     "under 0.3 um",           id="finger under 0.3 um"),
+    pytest.param(Device("nokit_nmos", 0.54),                  "type nokit_nmos",        id="type not in the kit"),
+    pytest.param(Device("sg13_hv_nmos", 0.54, length=0.44),   "under 0.45 um (Gat.a3)", id="NMOS length under Gat.a3"),
+    pytest.param(Device("sg13_hv_pmos", 1.78, length=0.39),   "under 0.4 um (Gat.a4)",  id="PMOS length under Gat.a4"),
 ])
 def test_validate_refuses(device, cause):
-    with pytest.raises(DeviceError, match=cause) as caught:
+    with pytest.raises(DeviceError, match=re.escape(cause)) as caught:
         device.validate()
     assert str(caught.value).startswith(device.name)
 
 
 @pytest.mark.parametrize("device", [
-    pytest.param(Device("sg13_hv_nmos", 0.30),            id="width 0.30"),
-    pytest.param(Device("sg13_hv_pmos", 0.60, fingers=2), id="two fingers of 0.30"),
-    pytest.param(Device("sg13_hv_pmos", 1.78, l=0.40),    id="PMOS length 0.40"),
+    pytest.param(Device("sg13_hv_nmos", 0.30),                id="width 0.30"),
+    pytest.param(Device("sg13_hv_pmos", 0.60, fingers=2),     id="two fingers of 0.30"),
+    pytest.param(Device("sg13_hv_pmos", 1.78, length=0.40),   id="PMOS length 0.40"),
 ])
 def test_validate_accepts_the_minimum_finger(device):
     assert device.validate() is device
@@ -64,7 +65,7 @@ def test_generate_draws_both_types(tmp_path):
     assert set(paths) == {NMOS, PMOS}
     for device, gds in paths.items():
         assert gds.name == f"{device.name}.gds"
-        assert activ_box(gds).height() == round(device.w * 1000)
+        assert activ_box(gds).height() == round(device.width * 1000)
 
 
 ERROR_PRINTED   = 'echo "Error parsing the device parameters"\nexit 0\n'

@@ -45,3 +45,28 @@ def test_surrounds_are_clipped_to_the_cell(tmp_path):
     for layer in ("NWell", "pSD", "ThickGateOx"):
         box = db.Region(cell.top.shapes(cell.index[layer])).bbox()
         assert (box.left, box.right) == (0, 1440), layer
+
+
+def test_box_off_the_grid_is_refused():
+    cell = CellLayout("idsel_inv_1", 3)
+    with pytest.raises(LayoutError, match=r"^idsel_inv_1: Metal1 box \(0.000, 0.000, 0.237, 0.160\) is off the 0.005 um grid$"):
+        cell.rect("Metal1", 0, 0, 0.2375, 0.16)
+
+
+def test_failed_write_leaves_the_old_gds(tmp_path, monkeypatch):
+    target = tmp_path / "idsel_fill_1.gds"
+    target.write_bytes(b"older")
+    cell = CellLayout("idsel_fill_1", 1)
+    cell.template_bands()
+    cell.rails()
+    cell.finish(["VDD", "VSS"])
+
+    def fail(path, options):
+        open(path, "wb").write(b"half")
+        raise RuntimeError("disk full")
+
+    monkeypatch.setattr(cell.layout, "write", fail)
+    with pytest.raises(RuntimeError, match="disk full"):
+        cell.write(target)
+    assert target.read_bytes() == b"older"
+    assert [path.name for path in tmp_path.iterdir()] == ["idsel_fill_1.gds"]

@@ -2,21 +2,40 @@
 # test_lef.py  LEF abstracts from built and damaged GDS
 # ----------------------------------------------------------------------
 
-import re
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from idsel.cells import GENERATORS
+from conftest import CASES, LIBRARY, REPOSITORY
 from idsel.layout import LAYERS
-from idsel.lef import LefError, cell_lef, main, schematic_ports, verilog_directions
+from idsel.lef import LefError, cell_lef, main, site_lef
+
+READER = REPOSITORY / "tests" / "read_lef.py"
+TECH   = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
 def lef_of(root, cell, gds=None):
-    cells = root / "cells"
-    return cell_lef(cell, gds or root / "build" / "gds" / f"{cell}.gds",
-                    schematic_ports(cells / f"{cell}.spice", cell),
-                    verilog_directions(cells / f"{cell}.v"))
+    return cell_lef(LIBRARY[cell], gds or root / "build" / "gds" / f"{cell}.gds")
+
+
+def macro(folder, cell, text=None):
+    """One macro of a LEF as OpenROAD reads it after the kit's technology LEF and the site."""
+    (folder / "idsel_site.lef").write_text(site_lef())
+    if text is not None:
+        (folder / f"{cell}.lef").write_text(text)
+    result = subprocess.run(["openroad", "-python", "-no_splash", "-exit", str(READER), str(TECH),
+                             str(folder / "idsel_site.lef"), str(folder / f"{cell}.lef")],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (line,) = [line for line in result.stdout.splitlines() if line.startswith("MACROS ")]
+    macros = json.loads(line[len("MACROS "):])
+    assert list(macros) == [cell], result.stdout + result.stderr
+    return macros[cell]
 
 
 def damaged(built, tmp_path, change, cell="idsel_inv_1"):
@@ -73,23 +92,39 @@ def delete_boundary(layout, top):
 # Abstracts of the built cells
 # ----------------------------------------------------------------------
 
-def test_inverter_abstract(built):
-    text = lef_of(built, "idsel_inv_1")
-    assert re.findall(r"^  PIN (\S+)$", text, re.MULTILINE) == ["A", "Y", "VDD", "VSS"]
-    assert "  SIZE 1.44 BY 5.04 ;" in text
-    assert "  CLASS CORE ;" in text
-    assert text.endswith("END idsel_inv_1\nEND LIBRARY\n")
+def test_inverter_abstract(built, tmp_path):
+    found = macro(tmp_path, "idsel_inv_1", lef_of(built, "idsel_inv_1"))
+    assert found == {
+        "class": "CORE",
+        "size":  [1440, 5040],
+        "pins":  [["A",   "INPUT",  "SIGNAL"],
+                  ["Y",   "OUTPUT", "SIGNAL"],
+                  ["VDD", "INOUT",  "POWER"],
+                  ["VSS", "INOUT",  "GROUND"]],
+    }
 
 
-@pytest.mark.parametrize("cell, kind", [
-    ("idsel_tap_1",  "CORE WELLTAP"),
-    ("idsel_fill_1", "CORE SPACER"),
-    ("idsel_fill_2", "CORE SPACER"),
+@pytest.mark.parametrize("cell, kind, width", [
+    ("idsel_tap_1",  "CORE_WELLTAP", 1440),
+    ("idsel_fill_1", "CORE_SPACER",  480),
+    ("idsel_fill_2", "CORE_SPACER",  960),
 ])
-def test_class_of_cells_without_logic(built, cell, kind):
-    text = lef_of(built, cell)
-    assert f"  CLASS {kind} ;" in text
-    assert re.findall(r"^  PIN (\S+)$", text, re.MULTILINE) == ["VDD", "VSS"]
+def test_class_of_cells_without_logic(built, tmp_path, cell, kind, width):
+    found = macro(tmp_path, cell, lef_of(built, cell))
+    assert found == {"class": kind, "size": [width, 5040],
+                     "pins": [["VDD", "INOUT", "POWER"], ["VSS", "INOUT", "GROUND"]]}
+
+
+@pytest.mark.parametrize("model", ["idsel_inv_1_comment.v", "idsel_inv_1_ansi.v", "idsel_inv_1_input_y.v"])
+def test_direction_comes_from_the_manifest(built, tmp_path, monkeypatch, model):
+    root = tmp_path / "root"
+    shutil.copytree(built / "cells", root / "cells")
+    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+    shutil.copy(CASES / model, root / "cells" / "idsel_inv_1.v")
+    monkeypatch.chdir(root)
+    assert main(["idsel_inv_1", "--out", "lef"]) == 0
+    pins = macro(root / "lef", "idsel_inv_1")["pins"]
+    assert ["Y", "OUTPUT", "SIGNAL"] in pins
 
 
 @pytest.mark.parametrize("change, cause", [
@@ -119,9 +154,23 @@ def test_garbled_gds_is_refused(built, tmp_path):
 def test_main_writes_every_abstract(built, tmp_path, monkeypatch):
     monkeypatch.chdir(built)
     out = tmp_path / "lef"
-    assert main([*GENERATORS, "--out", str(out)]) == 0
+    assert main([*LIBRARY, "--out", str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == sorted(
-        [f"{cell}.lef" for cell in GENERATORS] + ["idsel_site.lef"])
+        [f"{cell}.lef" for cell in LIBRARY] + ["idsel_site.lef"])
+
+
+def test_main_refuses_schematic_ports_out_of_order(built, tmp_path, monkeypatch, capsys):
+    root = tmp_path / "root"
+    shutil.copytree(built / "cells", root / "cells")
+    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+    schematic = root / "cells" / "idsel_inv_1.spice"
+    schematic.write_text(schematic.read_text().replace(".subckt idsel_inv_1 A Y VDD VSS",
+                                                       ".subckt idsel_inv_1 Y A VDD VSS"))
+    monkeypatch.chdir(root)
+    assert main(["idsel_inv_1", "--out", "lef"]) == 1
+    assert ("idsel_inv_1: the schematic's ports Y A VDD VSS are not the manifest's A Y VDD VSS"
+            in capsys.readouterr().err)
+    assert not (root / "lef").exists()
 
 
 def test_main_fails_on_a_missing_gds(work, monkeypatch, capsys):
@@ -135,3 +184,16 @@ def test_main_writes_nothing_on_a_missing_gds(work, monkeypatch):
     main(["idsel_inv_1", "--out", "lef"])
     out = work / "lef"
     assert not out.exists() or list(out.iterdir()) == []
+
+
+def test_main_refuses_a_schematic_that_is_not_utf8(built, tmp_path, monkeypatch, capsys):
+    root = tmp_path / "root"
+    shutil.copytree(built / "cells", root / "cells")
+    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+    schematic = root / "cells" / "idsel_inv_1.spice"
+    schematic.write_bytes(schematic.read_bytes().replace(b"Inverter", b"Inverter \xe9"))
+    monkeypatch.chdir(root)
+    assert main(["idsel_inv_1", "--out", "lef"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("idsel.lef: cells/idsel_inv_1.spice is not UTF-8 text (byte ")
+    assert err.count("\n") == 1

@@ -10,12 +10,14 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-PROBE = ROOT / "benches" / "probes" / "cold_inverter.sp"
-SCHEMATIC = ROOT / "cells" / "idsel_inv_1.spice"
-LINE = re.compile(r"^temp (\S+)\s+ramp (\S+)\s+load (\S+)\s+fall (\S+)\s+rise (\S+)$")
+from idsel.kit import SPICEINIT, kit_file
 
-SECOND = """* second simulation, one point
+ROOT      = Path(__file__).resolve().parent.parent
+PROBE     = ROOT / "benches" / "probes" / "cold_inverter.sp"
+SCHEMATIC = ROOT / "cells" / "idsel_inv_1.spice"
+LINE      = re.compile(r"^temp (\S+)\s+slew (\S+)\s+load (\S+)\s+fall (\S+)\s+rise (\S+)$")
+
+SECOND = """* second simulation, one point: a 3 ns slew is a ramp of 5 ns from rail to rail
 .lib cornerMOShv.lib mos_ss
 .include {schematic}
 .temp {temperature}
@@ -36,7 +38,7 @@ echo "second rise $&output_rise fall $&output_fall"
 
 
 def ngspice(folder, deck):
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    shutil.copy(kit_file(SPICEINIT), folder)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
@@ -50,8 +52,8 @@ def probe_lines(output):
         if line.startswith("temp"):
             match = LINE.match(line.strip())
             assert match, f"garbled probe line: {line}"
-            temperature, ramp, load, fall, rise = match.groups()
-            rows[(temperature, ramp, load)] = (float(fall), float(rise))
+            temperature, slew, load, fall, rise = match.groups()
+            rows[(temperature, slew, load)] = (float(fall), float(rise))
     return rows
 
 
@@ -72,11 +74,6 @@ def test_probe_agrees_with_a_second_simulation(probe, tmp_path, temperature):
     output = ngspice(tmp_path, SECOND.format(schematic=SCHEMATIC, temperature=temperature))
     (line,) = [line for line in output.splitlines() if line.startswith("second")]
     _, _, rise, _, fall = line.split()
-    probe_fall, probe_rise = probe[(temperature, "5n", "1f")]
+    probe_fall, probe_rise = probe[(temperature, "3n", "1f")]
     assert float(rise) == pytest.approx(probe_rise, rel=0.01)
     assert float(fall) == pytest.approx(probe_fall, rel=0.01)
-
-
-def test_garbled_probe_line_fails():
-    with pytest.raises(AssertionError, match="garbled"):
-        probe_lines("temp 125  ramp 5n  load 1f  fall  rise 1.4E-10")

@@ -4,12 +4,12 @@
 
 import ast
 import inspect
-import re
 from dataclasses import replace
 
 import pytest
 
-from idsel.template import RULES, Template, TemplateError, check, violations, with_values
+from idsel.kit import RULES
+from idsel.template import Template, TemplateError, check, violations, with_values
 
 
 def past(rule, figure, text, **changes):
@@ -79,6 +79,7 @@ PAST = [
     past("pSD.j1", 0.395, "P+ tie pSD to the NMOS gates of the row below",  ptie_psd_bottom=0.005),
     past("pSD.j1", 0.395, "P+ tie pSD to the left neighbour's NMOS gates",  ptie_psd_inset=0.270),
     past("pSD.c1", 0.025, "pSD around the P+ tie",                          ptie_width=0.590),
+    past("pSD.c1", 0.025, "pSD around the P+ tie",                          ptie_height=0.390),
     past_area("Act.d", 0.40 * 0.30, "P+ tie area",                          ptie_width=0.400),
     past("Cnt.c",  (0.295 - 0.16) / 2, "P+ tie around its contact",         ptie_height=0.295),
     past("Cnt.g2", (0.335 - 0.16) / 2, "pSD over the P+ tie contact",       ptie_psd_height=0.335),
@@ -92,6 +93,8 @@ OFF = [
     off("tracks", "height 5.045 is not a whole number of 0.42 um tracks",   height=5.045),
     off("grid",   "ntie_box (0.3975, 4.5000, 1.0425, 4.8500) is off the 0.005 um grid",
         ntie_width=0.645, tap_nwell_overhang=0.225),
+    off("grid",   "rail_edges (-0.2375, 0.2375, 4.8025, 5.2775) is off the 0.005 um grid",
+        rail_width=0.475),
 ]
 
 AT_LIMIT = [
@@ -114,8 +117,9 @@ def test_default_template_passes():
 def test_just_past_the_rule_fails(rule, line, changes):
     with pytest.raises(TemplateError) as caught:
         check(replace(Template(), **changes))
-    found = str(caught.value).splitlines()[1:]
-    assert any(row.split()[0] == rule and line in row for row in found), str(caught.value)
+    assert (rule, line) in caught.value.found, str(caught.value)
+    assert f"{rule} ({line})" in str(caught.value)
+    assert "\n" not in str(caught.value)
 
 
 @pytest.mark.parametrize("changes", AT_LIMIT)

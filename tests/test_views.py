@@ -2,38 +2,41 @@
 # test_views.py  Installing built LEF and checking extracted netlists
 # ----------------------------------------------------------------------
 
+import shutil
+
 import pytest
 
-from idsel.cells import GENERATORS
+from conftest import LIBRARY
+from idsel.lef import main as write_lef
 from idsel.views import ViewError, check_extracted, install_lef
 
-CELLS = list(GENERATORS)
-
-
-def lef_text(name, mark):
-    return f"# {mark}\nVERSION 5.7 ;\nMACRO {name}\nEND {name}\nEND LIBRARY\n"
+CELLS = list(LIBRARY)
 
 
 def snapshot(folder):
     return {path.name: path.read_bytes() for path in folder.iterdir()}
 
 
+@pytest.fixture(scope="module")
+def written(built, tmp_path_factory):
+    """The LEF of every built cell, written once."""
+    folder = tmp_path_factory.mktemp("lef")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(built)
+        assert write_lef([*CELLS, "--out", str(folder)]) == 0
+    return folder
+
+
 @pytest.fixture
-def folders(tmp_path):
+def folders(written, tmp_path):
     """A built/ folder of whole LEF and a committed/ folder of older ones."""
     built = tmp_path / "built"
     committed = tmp_path / "committed"
-    built.mkdir()
+    shutil.copytree(written, built)
     committed.mkdir()
-    for name in ["idsel_site"] + CELLS:
-        (built / f"{name}.lef").write_text(lef_text(name, "built"))
-        (committed / f"{name}.lef").write_text(lef_text(name, "committed"))
+    for path in written.iterdir():
+        (committed / path.name).write_text("# an older view\n")
     return built, committed
-
-
-def netlist(folder, cell, text):
-    folder.mkdir(exist_ok=True)
-    (folder / f"{cell}.spice").write_text(text)
 
 
 # ----------------------------------------------------------------------
@@ -47,20 +50,75 @@ def test_install_copies_every_view(folders):
     assert snapshot(committed) == snapshot(built)
 
 
-def remove(path):
-    path.unlink()
+def garbage(text):
+    return "garbage\nEND LIBRARY\n"
 
 
-def cut_short(path):
-    path.write_text(path.read_text().removesuffix("END LIBRARY\n"))
+def no_header(text):
+    return text.split("\n", 1)[1]
 
 
-@pytest.mark.parametrize("damage", [remove, cut_short], ids=["missing", "cut short"])
-def test_install_leaves_the_committed_views(folders, damage):
+def header_and_garbage(text):
+    return text.split("\n", 1)[0] + "\ngarbage\nEND LIBRARY\n"
+
+
+def cut_short(text):
+    return text.removesuffix("END LIBRARY\n")
+
+
+def cut_in_a_pin(text):
+    return text[:text.index("  END VDD")] + "END LIBRARY\n"
+
+
+def other_macro(text):
+    return text.replace("idsel_tap_1", "idsel_fill_1")
+
+
+@pytest.mark.parametrize("damage, cause", [
+    pytest.param(garbage,            "lacks the header of idsel/lef.py",          id="garbage"),
+    pytest.param(no_header,          "lacks the header of idsel/lef.py",          id="no header"),
+    pytest.param(header_and_garbage, "holds macros [], not just idsel_tap_1",     id="header and garbage"),
+    pytest.param(cut_short,          "is cut short before END LIBRARY",           id="cut short"),
+    pytest.param(cut_in_a_pin,       "cannot be read",                            id="cut in a pin"),
+    pytest.param(other_macro,        "holds macros ['idsel_fill_1'], not just idsel_tap_1", id="other macro"),
+])
+def test_install_refuses_a_damaged_view(folders, damage, cause):
     built, committed = folders
     before = snapshot(committed)
-    damage(built / "idsel_tap_1.lef")
-    with pytest.raises(ViewError, match="idsel_tap_1.lef"):
+    path = built / "idsel_tap_1.lef"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(ViewError) as caught:
+        install_lef(CELLS, built, committed)
+    assert str(caught.value).startswith(f"built LEF {path} ")
+    assert cause in str(caught.value)
+    assert snapshot(committed) == before
+
+
+def test_install_refuses_a_missing_view(folders):
+    built, committed = folders
+    before = snapshot(committed)
+    (built / "idsel_tap_1.lef").unlink()
+    with pytest.raises(ViewError, match="^no built LEF .*idsel_tap_1.lef$"):
+        install_lef(CELLS, built, committed)
+    assert snapshot(committed) == before
+
+
+def test_install_refuses_a_view_that_is_not_utf8(folders):
+    built, committed = folders
+    before = snapshot(committed)
+    path = built / "idsel_tap_1.lef"
+    path.write_bytes(path.read_bytes() + b"# \xff\n")
+    with pytest.raises(ViewError, match="is not UTF-8 text"):
+        install_lef(CELLS, built, committed)
+    assert snapshot(committed) == before
+
+
+def test_install_refuses_a_changed_site(folders):
+    built, committed = folders
+    before = snapshot(committed)
+    path = built / "idsel_site.lef"
+    path.write_text(path.read_text().replace("SIZE 0.48 BY 5.04", "SIZE 0.48 BY 5.46"))
+    with pytest.raises(ViewError, match="is not the site that idsel/lef.py writes"):
         install_lef(CELLS, built, committed)
     assert snapshot(committed) == before
 
@@ -75,6 +133,16 @@ X0 Y A VSS VSS sg13_hv_nmos w=0.54u l=0.45u
 X1 Y A VDD VDD sg13_hv_pmos w=1.78u l=0.45u
 .ends idsel_inv_1
 """
+
+ANOTHER = """.subckt idsel_tap_1 VDD VSS
+Cw0 VDD VSS 1.246e-16
+.ends idsel_tap_1
+"""
+
+
+def netlist(folder, cell, text):
+    folder.mkdir(exist_ok=True)
+    (folder / f"{cell}.spice").write_text(text)
 
 
 def test_extracted_netlist_passes(tmp_path):
@@ -99,7 +167,23 @@ def test_extracted_netlist_without_the_subcircuit(tmp_path, text):
         check_extracted(["idsel_inv_1"], tmp_path)
 
 
-def test_extracted_netlist_cut_short(tmp_path):
-    netlist(tmp_path, "idsel_inv_1", GOOD[:GOOD.index("X1")])
-    with pytest.raises(ViewError, match="idsel_inv_1"):
+@pytest.mark.parametrize("text", [
+    pytest.param(GOOD[:GOOD.index("X1")],                       id="cut short"),
+    pytest.param(GOOD[:GOOD.index("X1")] + ANOTHER,             id="cut short before another subcircuit"),
+])
+def test_extracted_netlist_cut_short(tmp_path, text):
+    netlist(tmp_path, "idsel_inv_1", text)
+    with pytest.raises(ViewError, match="^idsel_inv_1: .*: subcircuit idsel_inv_1 is cut short before .ends$"):
+        check_extracted(["idsel_inv_1"], tmp_path)
+
+
+def test_extracted_netlist_ending_another_subcircuit(tmp_path):
+    netlist(tmp_path, "idsel_inv_1", GOOD.replace(".ends idsel_inv_1", ".ends idsel_tap_1"))
+    with pytest.raises(ViewError, match="subcircuit idsel_inv_1 ends as idsel_tap_1"):
+        check_extracted(["idsel_inv_1"], tmp_path)
+
+
+def test_extracted_netlist_that_is_not_utf8(tmp_path):
+    tmp_path.joinpath("idsel_inv_1.spice").write_bytes(GOOD.encode().replace(b"by Magic", b"by \xff"))
+    with pytest.raises(ViewError, match=r"^idsel_inv_1: .*idsel_inv_1.spice is not UTF-8 text \(byte 28\)$"):
         check_extracted(["idsel_inv_1"], tmp_path)

@@ -5,11 +5,12 @@
 .lib cornerMOShv.lib mos_ss
 .include ../../../build/extracted/idsel_inv_1.spice
 
-.param ramp = 5n
+* slew from 20 % to 80 % of the swing; the straight ramp runs from rail to rail in slew / 0.6
+.param slew = 3n
 .param load = 1f
 
 Vdd vdd 0 3.0
-Va  a   0 pwl(0 0 1n 0 '1n+ramp' 3.0 20n 3.0 '20n+ramp' 0)
+Va  a   0 pwl(0 0 1n 0 '1n+slew/0.6' 3.0 20n 3.0 '20n+slew/0.6' 0)
 X1  a   y vdd 0 idsel_inv_1
 C1  y   0 'load'
 
@@ -18,16 +19,16 @@ C1  y   0 'load'
 .control
 set num_threads = 1
 foreach temperature 125 -40
-  foreach ramp 5n 33.3p
+  foreach slew 3n 20p
     foreach load 1f 250f
-      alterparam ramp = $ramp
+      alterparam slew = $slew
       alterparam load = $load
       reset
       option temp = $temperature
       run
       meas tran fall trig v(a) val=1.5 rise=1 targ v(y) val=1.5 fall=1
       meas tran rise trig v(a) val=1.5 fall=1 targ v(y) val=1.5 rise=1
-      echo "temp $temperature  ramp $ramp  load $load  fall $&fall  rise $&rise"
+      echo "temp $temperature  slew $slew  load $load  fall $&fall  rise $&rise"
       destroy all
     end
   end

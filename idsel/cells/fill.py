@@ -5,8 +5,8 @@
 from idsel.layout import CellLayout
 
 
-def draw(name, run_folder, sites):
-    cell = CellLayout(name, sites)
-    cell.template_bands()
-    cell.rails()
-    return cell.finish(["VDD", "VSS"])
+def draw(cell, run_folder):
+    layout = CellLayout(cell.name, cell.sites)
+    layout.template_bands()
+    layout.rails()
+    return layout.finish(cell.ports)

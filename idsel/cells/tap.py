@@ -2,40 +2,42 @@
 # tap.py  Well and substrate tie cell
 # ----------------------------------------------------------------------
 
+from idsel.kit import RULES
 from idsel.layout import CellLayout
-from idsel.template import RULES
 
 
-def draw(name, run_folder):
-    cell = CellLayout(name, 3)
-    t = cell.template
-    endcap = 0.05
-    cut = RULES["Cnt.a"]
+def draw(cell, run_folder):
+    layout = CellLayout(cell.name, cell.sites)
+    template = layout.template
+    endcap = RULES["M1.c1"]
+    contact = RULES["Cnt.a"]
 
-    # bands; pSD only in strips, so the N+ tie sits in NWell without it
-    cell.template_bands(nwell_overhang=t.tap_nwell_overhang, psd=False)
-    cell.band("pSD", 0, t.psd_bottom, t.psd_strip, t.height + t.psd_overhang)
-    cell.band("pSD", cell.width - t.psd_strip, t.psd_bottom, cell.width, t.height + t.psd_overhang)
-    cell.rails()
+    # Draw pSD only in strips along the sides. The N+ tie needs NWell
+    # without pSD, and the strips keep pSD.c for a neighbour's P+Activ.
+    layout.template_bands(nwell_overhang=template.tap_nwell_overhang, psd=False)
+    strip_top = template.height + template.psd_overhang
+    layout.band("pSD", 0, template.psd_bottom, template.psd_strip, strip_top)
+    layout.band("pSD", layout.width - template.psd_strip, template.psd_bottom, layout.width, strip_top)
+    layout.rails()
 
     # N+ tie to VDD, two contacts
-    x0, y0, x1, y1 = t.ntie_box
-    cell.rect("Activ", x0, y0, x1, y1)
-    middle = (y0 + y1) / 2
-    left = x0 + RULES["Cnt.c"] + cut / 2
-    right = x1 - RULES["Cnt.c"] - cut / 2
-    cell.contact(left, middle)
-    cell.contact(right, middle)
-    cell.metal("VDD", left - cut / 2 - endcap, middle - cut / 2 - endcap,
-               right + cut / 2 + endcap, t.height)
+    left, bottom, right, top = template.ntie_box
+    layout.rect("Activ", left, bottom, right, top)
+    middle = (bottom + top) / 2
+    first = left + RULES["Cnt.c"] + contact / 2
+    second = right - RULES["Cnt.c"] - contact / 2
+    layout.contact(first, middle)
+    layout.contact(second, middle)
+    layout.metal("VDD", first - contact / 2 - endcap, middle - contact / 2 - endcap,
+                 second + contact / 2 + endcap, template.height)
 
     # P+ tie to VSS, one contact
-    x0, y0, x1, y1 = t.ptie_psd_box
-    cell.rect("pSD", x0, y0, x1, y1)
-    x0, y0, x1, y1 = t.ptie_box
-    cell.rect("Activ", x0, y0, x1, y1)
-    centre, middle = (x0 + x1) / 2, (y0 + y1) / 2
-    cell.contact(centre, middle)
-    cell.metal("VSS", centre - cut / 2 - endcap, 0, centre + cut / 2 + endcap, middle + cut / 2 + endcap)
+    layout.rect("pSD", *template.ptie_psd_box)
+    left, bottom, right, top = template.ptie_box
+    layout.rect("Activ", left, bottom, right, top)
+    centre, middle = (left + right) / 2, (bottom + top) / 2
+    layout.contact(centre, middle)
+    layout.metal("VSS", centre - contact / 2 - endcap, 0, centre + contact / 2 + endcap,
+                 middle + contact / 2 + endcap)
 
-    return cell.finish(["VDD", "VSS"])
+    return layout.finish(cell.ports)
