@@ -51,7 +51,7 @@ $(LEF) &: $(GDS) $(CELLS:%=cells/%.v) $(CELLS:%=cells/%.spice) $(MANIFEST) | too
 	$(PYTHON) -m idsel.verilog check $(CELLS)
 	$(PYTHON) -m idsel.lef $(CELLS)
 
-# committed views, copied from build/ only when every one is whole
+# committed LEF views
 views: lef
 	$(PYTHON) -m idsel.views install-lef $(CELLS)
 
@@ -86,7 +86,8 @@ pending:
 # Probes
 # ----------------------------------------------------------------------
 
-# the kit's .spiceinit is copied into the run folder, never into the tree
+# Copy the kit's .spiceinit into the run folder, never into the tree.
+# ngspice reads it from the folder it starts in.
 probe-cold: extract
 	rm -rf build/run/probe-cold && mkdir -p build/run/probe-cold
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run/probe-cold/

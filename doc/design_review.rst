@@ -2,14 +2,19 @@
 IDSEL Design Review
 =====================
 
-1. Findings
-===========
+This review lists each failing case found in the design with its severity, the fix taken or the
+reason for none, and the test or run that covers it. Section 1 holds the findings of the Design
+Review of the Architecture, and section 2 those of the repair step that followed step 1. Where a
+test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
+covering run comes with a later step stand in ``signoff/pending`` until then.
 
-The findings of the plan's review (R1 to R8), of its trial layout (P1 to P6) and of the second
-review of the plan (S1) are given in the following table with the fix taken and the test or run
-that covers each. Where a run is named, it is part of ``make check`` unless the table says
-otherwise. Rows whose covering run comes with a later step stand in ``signoff/pending`` until
-then.
+1. Findings on the Architecture
+===============================
+
+The following table gives the findings of the Design Review of the Architecture. They are its
+first findings (R1 to R8, section 2), its trial layout (P1 to P6, section 3), its later cases
+(S1 to S4, section 5), the five-corner change (T1 to T5, section 6) and the steered-clock SEL
+flip-flop (U1 to U3, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +31,15 @@ then.
      - blocker
      - ``idsel_fill_1`` and ``idsel_fill_2`` are built with the tap in step 1. Buffers and tie
        cells come in step 5, before the first block is routed.
-     - ``signoff run`` drc of both fills between taps. The routed check comes with step 5
-       (pending ``idsel:routed``).
+     - ``signoff run`` drc of both fills between taps. A row with a one-site gap through the
+       kit's DRC, and the routed check, come with step 5 (pending ``plan:case:gap`` and
+       ``idsel:routed``).
    * - R2
      - Characterisation costed at 0.2 s a transient overruns the 60-minute CI.
      - blocker
      - Secant search of at most eight runs, a shared reference run, both edges from one
        transient, ``.ic`` for the stored state and a measured maximum step.
-     - Seconds per transient and transients per corner in ``doc/budget.rst``, from steps 2
+     - Seconds per transient and transients per corner in the IDSEL Run Budget, from steps 2
        and 3 (pending ``plan:characteriser``).
    * - R3
      - A tap tie under its rail breaks pSD.j1 against the mirrored row, and an N+ tie under VDD
@@ -47,15 +53,18 @@ then.
      - At a PMOS to NMOS ratio of 2.4 the inverter's threshold leaves 0.47 to 0.53 VDD.
      - serious
      - ``idsel_inv_1`` is drawn with Wn 0.54 µm and Wp 1.78 µm, a ratio of 3.3, after the PMOS
-       band was moved to hold 1.78 µm in one finger (template, section 7).
-     - The ``vm`` bench at three corners with step 2 (pending ``plan:bench:vm``).
+       band was moved to hold 1.78 µm in one finger (the IDSEL Row Template, section 7).
+     - The ``vm`` bench at all five corners, and a unit case at 0.469 VDD that must fail,
+       with step 2 (pending ``plan:bench:vm``).
    * - R5
-     - The budget left out the second block variant, the cold corner, the benches at every
-       corner and the cell DRC of ``signoff run``.
+     - The budget left out the second block variant, the ``cold`` bench's fourth corner, the
+       benches at every corner and the cell DRC of ``signoff run``.
      - serious
-     - All lines are in the budget. ``cold`` sets its own corner and ``selstudy`` runs at the
-       typical corner only.
-     - ``signoff run`` under two cores, with its per-check times, in ``doc/budget.rst``.
+     - All lines are in the budget. ``selstudy`` runs at typ only, because it sweeps temperature
+       itself at the typical process. The ``cold`` bench's line is gone, as the corners
+       slow_cold and fast_hot replaced it.
+     - ``signoff run`` under two cores, with its per-check times, in the IDSEL Run Budget,
+       section 3.
    * - R6
      - A planted fault that changes the Liberty's function would start characterisation and the
        flow inside ``signoff run``.
@@ -109,15 +118,203 @@ then.
        input contact's pad is the pin.
      - ``signoff run`` lef size and drc.
    * - S1
-     - The ``cold`` bench of the plan compares only the slowest arc, which is heavily loaded and
-       faster when cold. A lightly loaded arc with a slow input can be slower when cold while
-       the bench passes. This case holds for the extracted inverter at ss and 3.00 V with a
-       3 ns slew and 1 fF: its rising output takes 140 ps at 125 °C and 240 ps at −40 °C,
-       while the slowest arc (falling output, 3 ns, 250 fF) takes 0.82 times as long when cold.
+     - The ``cold`` bench compared only the slowest arc (falling output, 3 ns, 250 fF), which
+       takes 0.82 times as long when cold. At ss and 3.00 V with a 3 ns slew (a 5 ns ramp from
+       rail to rail) and 1 fF, the extracted inverter's rising output takes 240 ps at −40 °C
+       against 140 ps at 125 °C.
      - serious
-     - The ``cold`` bench of step 3 compares every delay and constraint arc at the extremes of
-       its slew and load grid and reports the greatest cold value less the slow one, at most
-       0 ps. The inverter's figures make it likely that ss, 3.00 V, −40 °C joins the corner
-       table, as section 5.1 of the plan requires when an arc is slower there.
-     - ``make probe-cold`` (outside CI) gave the figures. The bench comes with step 3
-       (pending ``plan:bench:cold``).
+     - The ``cold`` bench is dropped. The corners slow_cold (ss, 3.00 V, −40 °C) and fast_hot
+       (ff, 3.60 V, 125 °C) of the locked specification replace it, and every arc is judged at
+       every grid point there.
+     - ``make probe-cold`` (outside CI) gave the figures. ``signoff run`` liberty and arcs at
+       slow_cold come with step 2 (pending ``idsel:liberty``).
+   * - S2
+     - The fast corner (ff, 3.60 V, −40 °C) is not the fastest for every arc. With a 5 ns ramp
+       and 1 fF the inverter's rising output takes 56 ps at 125 °C against 130 ps at −40 °C, so
+       hold checked at fast alone misses the shorter path.
+     - serious
+     - ff, 3.60 V, 125 °C is the corner fast_hot, and ``shift`` judges hold at every corner.
+     - ``signoff run`` arcs at fast_hot with step 2 (pending ``idsel:liberty``). ``shift`` at
+       fast_hot with step 3 (pending ``plan:bench:shift``).
+   * - S3
+     - The kit's ORFS platform puts Metal2 tracks at 0.42 µm and Metal1 at 0.48 µm, the reverse
+       of the technology LEF, and its PDN assumes 3.78 µm rows. In a routed chain of 40
+       inverters, Via1 fell on 32 different spots for 80 pins, and routing took two repair
+       passes.
+     - minor
+     - The platform generated under ``build/platform/`` makes its own tracks from the template,
+       0.48 µm in x and 0.42 µm in y from the origin, and its own PDN.
+     - ``signoff run`` routed on the multiplier slice with step 5 (pending ``idsel:routed`` and
+       ``plan:block:multiplier``).
+   * - S4
+     - The first SEL flip-flop's gates, G0 = NOR(CLK, S) and G1 = NOR(CLK, SB), put 12.3 µm of
+       gate width on CLK. Against mux2 plus D flip-flop its select path was 9.4 % to 10.6 %
+       slower (schematic, tt, 3.3 V), and its D hold at ff 320 to 350 ps longer.
+     - blocker
+     - Steered clocks (the architecture, section 3.3). S steers CKB and CK onto the input gates
+       through transmission gates. In the same probe this gained 10.4 % to 10.9 % on the worse
+       path, with 4.6 µm on CLK and a D hold within 41 ps of the D flip-flop's.
+     - The schematic simulated before layout in step 4 (pending ``plan:cell:idsel_selff2_1``).
+       The study of step 6 (pending ``plan:study:selff`` and ``plan:bench:selstudy``).
+   * - T1
+     - Every corner was costed at 0.35 s a transient, though two corners are slow at 1.15 s,
+       and first searches, reference runs and pulse-width searches were left out. Recounted,
+       about 1,650 transients a corner gave 90 CPU minutes and about 73 minutes of CI.
+     - blocker
+     - Each corner is costed on its own measured seconds and transient count. An overrun
+       changes the method first, then the slew range of the grid, never the corner count.
+     - Per-corner figures in the IDSEL Run Budget from steps 2 and 3 (pending
+       ``plan:characteriser``), renewed by each later step.
+   * - T2
+     - A warm start from the neighbouring slew pair can miss its bracket, since the slews are
+       about 12 times apart and a 3 ns clock ramp at slow_cold moves setup by some 100 ps. A
+       miss was an error, so CI would fail on a correct cell.
+     - serious
+     - A later search starts from its neighbours' answers and widens a bracket that misses.
+       Only a coarse bracket that never holds the answer is an error.
+     - A unit case whose answer shifts by 150 ps between neighbours, with step 2 (pending
+       ``plan:characteriser``).
+   * - T3
+     - ORFS times only ``LIB_FILES`` unless ``CORNERS`` is set, and the kit's platform gives the
+       typical Liberty, so hold would never be repaired at fast_hot. Icarus ignores ``$hold``,
+       so the gate-level bench cannot catch it.
+     - serious
+     - The generated platform sets ``CORNERS`` with one Liberty list per locked corner. The
+       block is repaired, and its setup and hold slack reported, at every corner.
+     - The block's timing report at each corner with step 5 (pending
+       ``plan:block:multiplier``).
+   * - T4
+     - The race-through case was worked at fast with a 3 ns clock slew, where fast_hot is 2.3
+       times faster on a slow ramp, and ``shift`` named no clock slew.
+     - serious
+     - ``shift`` and ``race`` sweep the clock slew up to the table's largest at every corner,
+       and the race-through case is run at fast_hot.
+     - ``shift`` at every corner with step 3 (pending ``plan:bench:shift``). ``race`` with
+       step 4 (pending ``plan:bench:race``).
+   * - T5
+     - The committed Liberty was named ``lib/idsel_CORNER.lib`` while the locked specification
+       names ``idsel_slow_3p00V_m40C.lib`` and the like, so an install by the first name would
+       fail ``rebuilt``.
+     - minor
+     - The views table (the architecture, section 2.3) uses the locked file names.
+     - ``signoff run`` rebuilt of ``lib/*.lib`` with step 2 (pending ``idsel:liberty``).
+   * - U1
+     - D0 and D1 entered the master through transmission gates at the pins. With
+       ``idsel_inv_1`` drivers S setup grew from 151 to 192 ps, and at 160 ps the cell stored
+       the wrong value, which characterisation with ideal ramps cannot see.
+     - serious
+     - Every data input drives its own inverter, in ``idsel_dff_1`` and ``idsel_selff2_1``
+       alike, so every input pin drives gates only (the architecture, sections 3.2 and 3.3).
+     - A run with both drivers in step 4 (pending ``plan:cell:idsel_selff2_1``). The study's
+       setup within 2 ps of the Liberty's in step 6 (pending ``plan:study:selff``).
+   * - U2
+     - A planted copy whose slave opens early does not race. At ff, 3.6 V and a 3 ns clock the
+       launching Q moves 0.7 to 1.0 ns after the edge, and the second Q moved 3 mV against a
+       limit of 360 mV, so the ``race`` bench could not be shown to fail.
+     - serious
+     - The planted copy shuts its input gates 1 ns late, so its hold exceeds the fastest
+       clock-to-Q. ``race`` is the second simulation of ``shift``.
+     - ``race`` fails on the planted copy and passes on the cell, with step 4 (pending
+       ``plan:bench:race``).
+   * - U3
+     - The overlap of the two input gates was counted on the NMOS gates with S falling only.
+       Counting either device it is 50 to 66 ps with S rising, a break-before-make version
+       still overlapped by 66 to 84 ps, and the crowbar charge flowed through the drivers.
+     - minor
+     - Both edges are stated and the break-before-make claim is withdrawn. With the input
+       inverters the charge flows through the cell's supplies.
+     - The overlap figures and the internal power of the S arcs, with step 4 (pending
+       ``plan:cell:idsel_selff2_1``).
+
+2. Findings on the Repair after Step 1
+======================================
+
+The following table gives the faults found in the code of step 1 (Q1 to Q10). Each was fixed in
+the repair step, and each covering test runs in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - Q1
+     - The list of cells was kept in five places and the inverter's widths in two, so a view
+       could drift from the others unnoticed.
+     - serious
+     - One manifest, ``cells/library.toml``, gives each cell's generator, sites, role, LEF
+       class, drive, pins with direction and function, and transistors. The Makefile, the
+       layout build and the LEF writer read it.
+     - ``tests/test_manifest.py``, with schematic ports and transistor sizes, the sign-off cell
+       list and ``[[cell]]`` tables with a cell missing on either side, the rails bench's cells,
+       and 21 broken manifests refused.
+   * - Q2
+     - Pin directions came from a regular expression over the Verilog models, so
+       ``output Y; // was: input Y;`` gave ``DIRECTION INPUT`` in the LEF, and an ANSI header
+       was read wrong.
+     - serious
+     - The LEF takes directions from the manifest. ``idsel/verilog.py`` reads each model
+       through Yosys (``read_verilog``, ``write_json``), and ``make`` compares its ports with
+       the manifest.
+     - ``tests/test_verilog.py`` and ``tests/test_lef.py`` with ``idsel_inv_1_comment.v``,
+       ``idsel_inv_1_ansi.v`` and ``idsel_inv_1_input_y.v`` of ``tests/cases/``. The LEF is
+       read back with OpenROAD's reader.
+   * - Q3
+     - ``rail_width = 0.475`` passed the template check and drew the rails off the 5 nm grid.
+     - minor
+     - The template checks the rail edges, and the assembly refuses any box off the grid.
+     - ``tests/test_template.py`` (the 0.475 case) and ``tests/test_layout.py``.
+   * - Q4
+     - A refused template value gave a 15-line traceback at import.
+     - minor
+     - Each command runs the check before it draws, and ends in one ``idsel.build:`` line
+       naming the rule.
+     - ``tests/test_build.py``.
+   * - Q5
+     - ``make views`` checked only a LEF's last line, so ``garbage`` followed by
+       ``END LIBRARY`` was copied into ``lef/``.
+     - serious
+     - The generated header is required, KLayout must read exactly the cell's macro, and the
+       site must be the one the writer makes. Nothing is copied unless every file is whole.
+     - ``tests/test_views.py``, six damaged files.
+   * - Q6
+     - The extracted-netlist check accepted a subcircuit cut short and followed by another, and
+       a netlist or schematic that is not UTF-8 gave a traceback.
+     - minor
+     - One SPICE reader, ``idsel/netlist.py``, ends a subcircuit only at its own ``.ends`` and
+       reports bad bytes in one line.
+     - ``tests/test_views.py`` and ``tests/test_lef.py``.
+   * - Q7
+     - The ``pending`` target used ``grep -v``, which exits with 1 when no row is left, so CI
+       would fail on the day the list is empty.
+     - serious
+     - The rows are printed with ``sed``, and a missing list still fails.
+     - ``tests/test_makefile.py``.
+   * - Q8
+     - Two ``make`` runs at once in one tree shared Magic's run folder and the temporary file
+       names, and one died with "Magic wrote no GDS" in six trials of six. A rerun of the
+       earlier code failed two of three.
+     - serious
+     - Each build draws in a run folder of its own. GDS and LEF are written under unique
+       temporary names and renamed into place.
+     - ``tests/test_build.py``, two builds at once from a clean tree give the GDS of one build.
+       ``tests/test_layout.py``, a failed write leaves the old GDS.
+   * - Q9
+     - 30 rule values were typed in ``idsel/template.py``, and V1.a, V1.c1 and M1.c1 stood as
+       bare numbers in the generators.
+     - minor
+     - Every rule is read by name from the kit's technology file of its PyCells, through
+       ``idsel/kit.py``.
+     - ``tests/test_kit.py``.
+   * - Q10
+     - The pSD.c1 case had the smaller value first only. Three tests could not fail, as one
+       repeated the import-time check, one tested only its own helper, and one matched any
+       message naming the cell.
+     - minor
+     - The other order of pSD.c1 is a case. The template is no longer checked at import, so
+       its test is the one check of the committed values. The helper's test is removed, and
+       each test matches its own message.
+     - ``tests/test_template.py``, ``tests/test_probe_cold.py`` and ``tests/test_views.py``.

@@ -9,8 +9,9 @@ Every cell of the library sits in one row of 5.04 µm, twelve Metal1 tracks of 0
 site ``idsel_site`` of 0.48 × 5.04 µm (CLASS CORE, SYMMETRY Y). The site width is the Metal2
 pitch of the kit's technology LEF, and the height keeps the horizontal tracks of Metal1 and
 Metal3 in line from row to row. Rows alternate R0 and MX and share their rails. The numbers
-below are those of ``idsel/template.py``, which every cell generator reads and which refuses a
-template in which any band breaks its rule.
+below are those of ``idsel/template.py``, which every cell generator reads. Each build checks
+them before it draws, against rule values read by name from the technology file of the kit's
+PyCells, and refuses a template in which a band breaks its rule or an edge leaves the 5 nm grid.
 
 2. Bands
 ========
@@ -134,13 +135,12 @@ row ends, so that no transistor is farther than 18 µm from a tie of its own wel
 nothing else. A lone one-site cell has bands narrower than TGO.f and NW.a, which is legal only
 between neighbours, so the kit's DRC is run on each cell placed between taps.
 
-7. Changes from the Plan
-========================
+7. PMOS Band
+============
 
-The plan gives the NMOS band as 0.39 to 1.70 µm, the PMOS band as 2.94 to 4.65 µm and the NWell
-and pSD bands from 2.32 µm. That PMOS band is 1.71 µm high, and the inverter's PMOS of 1.78 µm
-(Wn 0.54 µm, the ratio of 3.3 that gave a threshold of 0.498 VDD) does not fit it in one finger.
-Two fingers of 0.89 µm need 1.96 µm of Activ and do not fit three sites. The PMOS band therefore
-starts at 2.87 µm. NW.c1 (0.62 µm) moves the NWell and pSD edge to 2.25 µm, and NW.d1 (0.62 µm)
-moves the top of the NMOS band to 1.63 µm. The NMOS band keeps 1.24 µm, which holds a 1.08 µm
-finger of a four-times inverter.
+The PMOS band holds a PMOS of 1.78 µm in one finger. The inverter needs that width beside an
+NMOS of 0.54 µm, a ratio of 3.3 that puts its switching threshold at 0.498 VDD, and two fingers
+of 0.89 µm need 1.96 µm of Activ across, which three sites cannot hold. The PMOS band therefore
+runs from 2.87 to 4.65 µm. NW.c1 (0.62 µm) then sets the NWell and pSD edge at 2.25 µm, and
+NW.d1 (0.62 µm) sets the top of the NMOS band at 1.63 µm. The NMOS band keeps 1.24 µm, which
+holds a 1.08 µm finger of a four-times inverter.

@@ -42,8 +42,8 @@ def build_cell(name, root=Path("."), cells=None):
     check(TEMPLATE)
     draw = generator(cell)
 
-    # A run folder of its own for each build, so that two builds at once
-    # never share Magic's device files; it is kept when the build fails.
+    # Draw in a run folder of this build's own. Two builds at once would
+    # otherwise share Magic's device files. The folder stays if the build fails.
     runs = root / "build" / "run" / "devices"
     runs.mkdir(parents=True, exist_ok=True)
     run_folder = Path(tempfile.mkdtemp(prefix=f"{name}.", dir=runs))

@@ -92,7 +92,7 @@ def clear_stamps(path):
 
 
 def generate(devices, run_folder, magic="magic"):
-    """Draw each distinct device once in run_folder; returns {device: gds path}."""
+    """Draw each distinct device once in run_folder, giving the GDS path of each."""
     unique = []
     for device in devices:
         device.validate()

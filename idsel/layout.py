@@ -25,7 +25,7 @@ LAYERS = {
     "prBoundary":  (189, 4),
 }
 
-# layers that Magic's devices surround themselves with and the bands replace
+# device surrounds that the bands replace
 BAND_LAYERS = ("NWell", "pSD", "ThickGateOx")
 
 DBU = 0.001
@@ -83,7 +83,7 @@ class CellLayout:
             raise LayoutError(f"{self.name}: {layer} {error}") from None
 
     def metal(self, net, left, bottom, right, top):
-        """Metal1 of a net; the nets of ports become pins."""
+        """Metal1 of a net, which becomes a pin where the net is a port."""
         self.rect("Metal1", left, bottom, right, top)
         self.nets[net].insert(_box(left, bottom, right, top))
 

@@ -162,7 +162,7 @@ def _cell(name, table):
     if not isinstance(parameters, dict):
         raise ManifestError(f"{name}: parameters is not a table")
 
-    # pins in port order, supplies included
+    # pins in port order
     pins = tuple(_pin(name, entry) for entry in _need(name, table, "pins", list))
     names = [pin.name for pin in pins]
     duplicates = sorted({pin for pin in names if names.count(pin) > 1})
@@ -179,7 +179,7 @@ def _cell(name, table):
     elif not outputs or any(not pin.function for pin in outputs):
         raise ManifestError(f"{name}: every output of a {role} cell needs a function")
 
-    # drive strength of cells with outputs
+    # drive of cells with outputs
     if outputs:
         drive = _need(name, table, "drive", int)
         if drive < 1:
@@ -263,7 +263,7 @@ def signoff_faults(library, configuration):
     if configuration.get("library", {}).get("tap") not in taps:
         faults.append(f"[library] tap is not the manifest's tap cell ({', '.join(taps) or 'none'})")
 
-    # cells without a signal pin are judged by a bench, and only they
+    # benches for cells without logic
     benched = {table.get("name"): table for table in configuration.get("cell", []) if "bench" in table}
     for table in configuration.get("cell", []):
         if table.get("name") not in library:

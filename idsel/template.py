@@ -201,8 +201,8 @@ def check(template):
     return template
 
 
-# Checked by each command before it draws, so that a refused value ends in
-# one line of the command's error rather than a traceback at import.
+# Check the template in each command before it draws, not at import, so
+# that a refused value ends in one line of the command's error.
 TEMPLATE = Template()
 
 

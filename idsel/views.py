@@ -38,7 +38,7 @@ def site_whole(path):
 
 
 def cell_whole(path, cell):
-    """A built cell LEF is whole when it has the writer's header and KLayout reads one macro of the cell from it."""
+    """A built LEF with the writer's header, from which KLayout reads the cell's macro alone."""
     text = _text(path)
     if not text.startswith(HEADER):
         raise ViewError(f"built LEF {path} lacks the header of idsel/lef.py")
@@ -78,7 +78,7 @@ def install_lef(cells, built=Path("build/lef"), committed=Path("lef")):
 
 
 def check_extracted(cells, folder=Path("build/extracted")):
-    """Every cell has the netlist that signoff extract writes, its subcircuit whole."""
+    """Every cell has the netlist that signoff extract writes, with its subcircuit whole."""
     for name in cells:
         path = folder / f"{name}.spice"
         if not path.is_file():

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import json
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,11 +11,12 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, LIBRARY, REPOSITORY
+from idsel.kit import kit_file
 from idsel.layout import LAYERS
 from idsel.lef import LefError, cell_lef, main, site_lef
 
 READER = REPOSITORY / "tests" / "read_lef.py"
-TECH   = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+TECH   = kit_file(Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef")
 
 
 def lef_of(root, cell, gds=None):
@@ -36,6 +36,15 @@ def macro(folder, cell, text=None):
     macros = json.loads(line[len("MACROS "):])
     assert list(macros) == [cell], result.stdout + result.stderr
     return macros[cell]
+
+
+@pytest.fixture
+def root(built, tmp_path):
+    """A work folder with the committed cells/ folder and the built GDS."""
+    folder = tmp_path / "root"
+    shutil.copytree(built / "cells", folder / "cells")
+    shutil.copytree(built / "build" / "gds", folder / "build" / "gds")
+    return folder
 
 
 def damaged(built, tmp_path, change, cell="idsel_inv_1"):
@@ -116,10 +125,7 @@ def test_class_of_cells_without_logic(built, tmp_path, cell, kind, width):
 
 
 @pytest.mark.parametrize("model", ["idsel_inv_1_comment.v", "idsel_inv_1_ansi.v", "idsel_inv_1_input_y.v"])
-def test_direction_comes_from_the_manifest(built, tmp_path, monkeypatch, model):
-    root = tmp_path / "root"
-    shutil.copytree(built / "cells", root / "cells")
-    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+def test_direction_comes_from_the_manifest(root, monkeypatch, model):
     shutil.copy(CASES / model, root / "cells" / "idsel_inv_1.v")
     monkeypatch.chdir(root)
     assert main(["idsel_inv_1", "--out", "lef"]) == 0
@@ -159,10 +165,7 @@ def test_main_writes_every_abstract(built, tmp_path, monkeypatch):
         [f"{cell}.lef" for cell in LIBRARY] + ["idsel_site.lef"])
 
 
-def test_main_refuses_schematic_ports_out_of_order(built, tmp_path, monkeypatch, capsys):
-    root = tmp_path / "root"
-    shutil.copytree(built / "cells", root / "cells")
-    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+def test_main_refuses_schematic_ports_out_of_order(root, monkeypatch, capsys):
     schematic = root / "cells" / "idsel_inv_1.spice"
     schematic.write_text(schematic.read_text().replace(".subckt idsel_inv_1 A Y VDD VSS",
                                                        ".subckt idsel_inv_1 Y A VDD VSS"))
@@ -186,10 +189,7 @@ def test_main_writes_nothing_on_a_missing_gds(work, monkeypatch):
     assert not out.exists() or list(out.iterdir()) == []
 
 
-def test_main_refuses_a_schematic_that_is_not_utf8(built, tmp_path, monkeypatch, capsys):
-    root = tmp_path / "root"
-    shutil.copytree(built / "cells", root / "cells")
-    shutil.copytree(built / "build" / "gds", root / "build" / "gds")
+def test_main_refuses_a_schematic_that_is_not_utf8(root, monkeypatch, capsys):
     schematic = root / "cells" / "idsel_inv_1.spice"
     schematic.write_bytes(schematic.read_bytes().replace(b"Inverter", b"Inverter \xe9"))
     monkeypatch.chdir(root)

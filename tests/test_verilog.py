@@ -37,15 +37,20 @@ def test_an_output_declared_input_is_refused(tmp_path):
 
 @pytest.mark.parametrize("found, fault", [
     pytest.param({"idsel_inv_1": {"A": "input"}},
-                 "idsel_inv_1: the model has no port Y",                                 id="port missing"),
+                 "idsel_inv_1: the model has no port Y",
+                 id="port missing"),
     pytest.param({"idsel_inv_1": {"A": "input", "Y": "output", "B": "input"}},
-                 "idsel_inv_1: the model's port B is no signal pin of the manifest",    id="port extra"),
+                 "idsel_inv_1: the model's port B is no signal pin of the manifest",
+                 id="port extra"),
     pytest.param({"idsel_inv_1": {"A": "output", "Y": "output"}},
-                 "idsel_inv_1: the model makes A an output, the manifest an input",     id="input as output"),
+                 "idsel_inv_1: the model makes A an output, the manifest an input",
+                 id="input as output"),
     pytest.param({"idsel_inv_2": {"A": "input", "Y": "output"}},
-                 "idsel_inv_1: the model defines idsel_inv_2, not just module idsel_inv_1", id="other module"),
+                 "idsel_inv_1: the model defines idsel_inv_2, not just module idsel_inv_1",
+                 id="other module"),
     pytest.param({},
-                 "idsel_inv_1: the model defines no module, not just module idsel_inv_1", id="no module"),
+                 "idsel_inv_1: the model defines no module, not just module idsel_inv_1",
+                 id="no module"),
 ])
 def test_compare_names_each_fault(found, fault):
     assert compare(INVERTER, found) == [fault]

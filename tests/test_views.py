@@ -75,11 +75,11 @@ def other_macro(text):
 
 
 @pytest.mark.parametrize("damage, cause", [
-    pytest.param(garbage,            "lacks the header of idsel/lef.py",          id="garbage"),
-    pytest.param(no_header,          "lacks the header of idsel/lef.py",          id="no header"),
-    pytest.param(header_and_garbage, "holds macros [], not just idsel_tap_1",     id="header and garbage"),
-    pytest.param(cut_short,          "is cut short before END LIBRARY",           id="cut short"),
-    pytest.param(cut_in_a_pin,       "cannot be read",                            id="cut in a pin"),
+    pytest.param(garbage,            "lacks the header of idsel/lef.py",                     id="garbage"),
+    pytest.param(no_header,          "lacks the header of idsel/lef.py",                     id="no header"),
+    pytest.param(header_and_garbage, "holds macros [], not just idsel_tap_1",                id="header and garbage"),
+    pytest.param(cut_short,          "is cut short before END LIBRARY",                      id="cut short"),
+    pytest.param(cut_in_a_pin,       "cannot be read",                                       id="cut in a pin"),
     pytest.param(other_macro,        "holds macros ['idsel_fill_1'], not just idsel_tap_1", id="other macro"),
 ])
 def test_install_refuses_a_damaged_view(folders, damage, cause):
@@ -168,8 +168,8 @@ def test_extracted_netlist_without_the_subcircuit(tmp_path, text):
 
 
 @pytest.mark.parametrize("text", [
-    pytest.param(GOOD[:GOOD.index("X1")],                       id="cut short"),
-    pytest.param(GOOD[:GOOD.index("X1")] + ANOTHER,             id="cut short before another subcircuit"),
+    pytest.param(GOOD[:GOOD.index("X1")],           id="cut short"),
+    pytest.param(GOOD[:GOOD.index("X1")] + ANOTHER, id="cut short before another subcircuit"),
 ])
 def test_extracted_netlist_cut_short(tmp_path, text):
     netlist(tmp_path, "idsel_inv_1", text)

@@ -15,7 +15,7 @@ def draw(cell, run_folder):
     pmos = cell.device("XMP")
     gds = generate([nmos, pmos], run_folder)
 
-    # NMOS on the VSS side, PMOS on the VDD side
+    # NMOS below, PMOS above
     lower = layout.place(gds[nmos], template.activ_keepout, template.nmos_bottom)
     upper = layout.place(gds[pmos], template.activ_keepout, template.pmos_top - pmos.width)
     nmos_source, nmos_drain = lower.pads

@@ -2,14 +2,13 @@
 # devices.tcl  Thick-oxide transistors from the kit's generators
 # ----------------------------------------------------------------------
 
-# Runs in the run folder. Each line of $env(IDSEL_DEVICE_LIST) is
-# "name type finger_width length fingers topc botc", in um.
-
 proc fail {device message} {
     puts stdout "IDSEL-ERROR $device: $message"
     exit 1
 }
 
+# Seed Magic's random generator. get_gencell_name draws random subcell
+# names, which would change the GDS on every run.
 random seed $env(IDSEL_SEED)
 
 if {[catch {open $env(IDSEL_DEVICE_LIST) r} handle]} {
@@ -28,7 +27,8 @@ foreach line $lines {
         fail $name "device type $type is not a thick-oxide transistor"
     }
 
-    # no vias, so Metal2 stays free; no guard ring, the tap ties the wells
+    # Leave out vias and the guard ring. Metal2 stays free for routing, and
+    # the tap ties the wells.
     set parameters [dict create \
         w $width l $length nf $fingers m 1 \
         guard 0 topc $topc botc $botc full_metal 1 \

@@ -2,46 +2,48 @@
 
 ## 1. Overview
 
-IDSEL is a standard-cell library for the 3.3 V domain of IHP SG13G2. Every transistor is a
-thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos`, and every cell sits in one row template of
-5.04 µm, so that OpenROAD can place and route the library as it does the kit's 1.2 V cells. The
-library is timed from −40 °C to 125 °C at 3.3 V ± 10 %. Its centrepiece is the selector-merged
-flip-flop of A Selector-Merged Flip-Flop (section 2), whose duplicated master pass gates make a
-2:1 select cost no extra stage.
+IDSEL is a standard-cell library for the 3.3 V domain of IHP SG13G2, built from thick-oxide
+`sg13_hv_nmos` and `sg13_hv_pmos` transistors alone and timed from −40 °C to 125 °C at 3.3 V
+± 10 %. Every cell sits in one row template of 5.04 µm, so that OpenROAD can place and route the
+library as it does the kit's 1.2 V cells. The centrepiece is the selector-merged flip-flop of A
+Selector-Merged Flip-Flop (section 2), whose duplicated master pass gates make a 2:1 select
+cost no extra stage.
 
 Magic's SG13G2 device generators draw the transistors, and klayout.db places and wires them into
-flat cells. The row template is described in `doc/template.rst`, the open review findings in
-`doc/design_review.rst` and the measured run times in `doc/budget.rst`.
+flat cells. The row template is described in the IDSEL Row Template, the review findings in the
+IDSEL Design Review and the measured run times in the IDSEL Run Budget, all in `doc/`.
 
 ## 2. Cells
 
-The cells built so far are listed in the following table.
-
-| Cell | Function | Width |
-|---|---|---|
-| `idsel_inv_1` | Y = !A | 1.44 µm, three sites |
-| `idsel_tap_1` | NWell tie to VDD, substrate tie to VSS | 1.44 µm, three sites |
-| `idsel_fill_1` | spacer carrying the template's bands | 0.48 µm, one site |
-| `idsel_fill_2` | spacer carrying the template's bands | 0.96 µm, two sites |
-
-Every other cell of the plan stands as a row in `signoff/pending` until it is built.
+The cell manifest `cells/library.toml` is the one list of the library's cells. It gives each
+cell's layout generator, width in sites, role, LEF class, drive, pins with their directions and
+functions, and transistors. The Makefile, the layout build and the LEF writer read it, and the
+tests compare the schematics, the Verilog models and the sign-off configuration with it. Every
+cell of the design that is not built yet stands as a row in `signoff/pending`.
 
 ## 3. Tools
 
 The library needs the IHP SG13G2 process kit under `$PDK_ROOT`, Magic, KLayout's Python module,
-ngspice and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows of
-`signoff/pending`, and no release is cut while that list holds a row.
+Yosys, OpenROAD, ngspice and `signoff`, the project's sign-off command. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only
+on the rows of `signoff/pending`, and no release is cut while that list holds a row.
 
 ## 4. Use
 
-The two commands of the project are given in the following table.
+The make targets are given in the following table. `make check` is the test command, and
+`.ci/run` installs what CI needs, runs `make check` and prints the open items.
 
-| Command | Does |
+| Target | Does |
 |---|---|
-| `make` | installs the Python tools into `build/venv`, draws every cell into `build/gds/` and writes its LEF into `build/lef/` |
-| `make check` | runs the unit tests, the layout and LEF build, `signoff extract` and `signoff run signoff/idsel.toml`, and prints the time of each step |
-
-`make views` copies the built LEF into the committed `lef/` folder, and copies nothing unless
-every cell's LEF is whole. `.ci/run` installs what CI needs, runs `make check` and prints
-`signoff/pending`.
+| `make`, `make all` | installs the Python tools, draws every cell and writes its LEF |
+| `make tools` | installs KLayout's Python module and pytest into `build/venv` |
+| `make gds` | draws every cell of the manifest into `build/gds/` |
+| `make lef` | compares each Verilog model with the manifest through Yosys and writes the LEF into `build/lef/` |
+| `make views` | copies the built LEF into the committed `lef/`, and copies nothing unless every file is whole |
+| `make unit` | runs the unit tests in `tests/` |
+| `make extract` | runs `signoff extract` and checks that every cell has its extracted netlist |
+| `make signoff` | runs `signoff run signoff/idsel.toml`, and fails unless it ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make check` | runs the unit tests, the layout and LEF build, the extraction and the sign-off, and prints the time of each step |
+| `make pending` | prints the rows of `signoff/pending` |
+| `make probe-cold` | simulates the extracted inverter at ss and 3.00 V, hot against cold, outside CI |
+| `make clean` | removes what the build wrote, but keeps `build/venv` |
