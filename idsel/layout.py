@@ -167,8 +167,8 @@ class CellLayout:
         pads = region("Metal1").transformed(shift)
         return PlacedDevice(
             _microns(activ.transformed(shift).bbox()),
-            sorted(_microns(p.bbox()) for p in gates.each()),
-            sorted(_microns(p.bbox()) for p in pads.each()),
+            sorted(_microns(gate.bbox()) for gate in gates.each()),
+            sorted(_microns(pad.bbox()) for pad in pads.each()),
         )
 
     # ------------------------------------------------------------------

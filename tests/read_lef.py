@@ -2,15 +2,14 @@
 # read_lef.py  LEF macros as OpenROAD's reader sees them
 # ----------------------------------------------------------------------
 
-# Run as: openroad -python -no_splash -exit read_lef.py TECH.lef LEF ...
-
 import json
 import sys
 
 import odb
 
-# read_lef gives no library for a LEF of technology or sites alone, so a
-# file that it cannot read shows only as a macro missing below
+# Read the files in order and check for the macros afterwards. read_lef
+# gives no library for a file of technology or sites alone, so a file that
+# it cannot read shows only as a missing macro.
 database = odb.dbDatabase.create()
 for path in sys.argv[1:]:
     odb.read_lef(database, path)
