@@ -27,7 +27,7 @@ LEF_CLASSES = {
     "fill":       ("CORE SPACER",),
 }
 
-CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "parameters", "pins", "devices"}
+CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "pins", "devices"}
 PIN_KEYS    = {"name", "direction", "use", "function"}
 DEVICE_KEYS = {"name", "type", "w", "l", "fingers"}
 
@@ -54,9 +54,8 @@ class Cell:
     role:       str
     lef_class:  str
     drive:      int
-    parameters: dict = field(default_factory=dict)
     pins:       tuple = ()
-    devices:    dict = field(default_factory=dict)
+    devices:    dict  = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -158,9 +157,6 @@ def _cell(name, table):
     lef_class = _need(name, table, "lef_class", str)
     if lef_class not in LEF_CLASSES[role]:
         raise ManifestError(f"{name}: LEF class {lef_class} does not suit role {role}")
-    parameters = table.get("parameters", {})
-    if not isinstance(parameters, dict):
-        raise ManifestError(f"{name}: parameters is not a table")
 
     # pins in port order
     pins = tuple(_pin(name, entry) for entry in _need(name, table, "pins", list))
@@ -194,7 +190,7 @@ def _cell(name, table):
         raise ManifestError(f"{name}: a device is listed twice")
     if outputs and not devices:
         raise ManifestError(f"{name}: a cell with outputs lists its devices")
-    return Cell(name, generator, sites, role, lef_class, drive, parameters, pins, devices)
+    return Cell(name, generator, sites, role, lef_class, drive, pins, devices)
 
 
 def load(path=MANIFEST):
