@@ -2,13 +2,11 @@
 # layout.py  Cell assembly with klayout.db
 # ----------------------------------------------------------------------
 
-import os
-import tempfile
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as db
 
+from idsel.files import replacing
 from idsel.kit import RULES
 from idsel.template import GRID, TEMPLATE
 
@@ -198,18 +196,8 @@ class CellLayout:
         return self
 
     def write(self, path):
-        """Write the GDS under a name of its own, then rename it into place."""
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, partial = tempfile.mkstemp(prefix=path.name + ".", suffix=".part", dir=path.parent)
-        os.close(handle)
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        try:
+        with replacing(path) as partial:
             self.layout.write(partial, options)
-            os.chmod(partial, 0o644)
-            os.replace(partial, path)
-        finally:
-            if os.path.exists(partial):
-                os.remove(partial)
         return path

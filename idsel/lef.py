@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from idsel.files import replacing
 from idsel.kit import KitError
 from idsel.layout import LAYERS
 from idsel.manifest import ManifestError, load
@@ -133,22 +132,6 @@ def cell_lef(cell, gds, source=None):
     return "\n".join(lines)
 
 
-def write_atomic(path, text):
-    """Write text under a name of its own, then rename it into place."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(prefix=path.name + ".", suffix=".part", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(partial, 0o644)
-        os.replace(partial, path)
-    finally:
-        if os.path.exists(partial):
-            os.remove(partial)
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="idsel.lef")
     parser.add_argument("cells", nargs="+")
@@ -171,7 +154,9 @@ def main(argv=None):
                                f"manifest's {' '.join(cell.ports)}")
             texts[f"{name}.lef"] = cell_lef(cell, gds, source=gds)
         for file_name, text in texts.items():
-            print(f"lef  {write_atomic(out / file_name, text)}")
+            with replacing(out / file_name) as partial:
+                Path(partial).write_text(text)
+            print(f"lef  {out / file_name}")
     except (KitError, LefError, ManifestError, NetlistError, TemplateError, OSError) as error:
         print(f"idsel.lef: {error}", file=sys.stderr)
         return 1

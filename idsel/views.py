@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import shutil
 import sys
-import tempfile
+from contextlib import ExitStack
 from pathlib import Path
 
 import klayout.db as db
 
+from idsel.files import replacing
 from idsel.lef import GENERATED, SITE, site_lef
 from idsel.netlist import NetlistError, subcircuit
 from idsel.template import TEMPLATE
@@ -59,21 +59,12 @@ def install_lef(cells, built=Path("build/lef"), committed=Path("lef")):
     """Copy the site and every cell's LEF, or nothing if one of them is not whole."""
     sources = [site_whole(built / f"{SITE}.lef")]
     sources += [cell_whole(built / f"{name}.lef", name) for name in cells]
-    committed.mkdir(parents=True, exist_ok=True)
-    staged = []
-    try:
+
+    # Stage every copy before the first rename, so that a failed copy leaves
+    # all the committed views as they were.
+    with ExitStack() as stack:
         for source in sources:
-            handle, partial = tempfile.mkstemp(prefix=source.name + ".", suffix=".part", dir=committed)
-            os.close(handle)
-            staged.append(partial)
-            shutil.copyfile(source, partial)
-            os.chmod(partial, 0o644)
-        for source, partial in zip(sources, staged):
-            os.replace(partial, committed / source.name)
-    finally:
-        for partial in staged:
-            if os.path.exists(partial):
-                os.remove(partial)
+            shutil.copyfile(source, stack.enter_context(replacing(committed / source.name)))
     return [committed / source.name for source in sources]
 
 
