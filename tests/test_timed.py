@@ -5,7 +5,6 @@
 import re
 import sys
 
-
 from idsel import timed
 
 LINE = re.compile(r"^time  (\S+)\s+wall\s+(\S+) s  cpu\s+(\S+) s  exit (\d+)$")
