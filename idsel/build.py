@@ -21,9 +21,12 @@ class BuildError(RuntimeError):
 
 
 def generator(cell):
+    name = f"idsel.cells.{cell.generator}"
     try:
-        module = importlib.import_module(f"idsel.cells.{cell.generator}")
-    except ModuleNotFoundError:
+        module = importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name != name:
+            raise
         raise BuildError(f"{cell.name}: no generator idsel/cells/{cell.generator}.py") from None
     if not callable(getattr(module, "draw", None)):
         raise BuildError(f"{cell.name}: idsel/cells/{cell.generator}.py has no draw()")

@@ -96,12 +96,18 @@ def _need(where, table, key, kind):
     return value
 
 
-def _pin(cell, table):
+def _entry(cell, kind, table, keys):
+    """The name of a pin or device entry, and the words that place its faults."""
     if not isinstance(table, dict):
-        raise ManifestError(f"{cell}: pin {table!r} is not a table")
-    name = _need(f"{cell}: pin", table, "name", str)
-    where = f"{cell}: pin {name}"
-    _unknown(where, table, PIN_KEYS)
+        raise ManifestError(f"{cell}: {kind} {table!r} is not a table")
+    name = _need(f"{cell}: {kind}", table, "name", str)
+    where = f"{cell}: {kind} {name}"
+    _unknown(where, table, keys)
+    return name, where
+
+
+def _pin(cell, table):
+    name, where = _entry(cell, "pin", table, PIN_KEYS)
     direction = _need(where, table, "direction", str)
     if direction not in DIRECTIONS:
         raise ManifestError(f"{where}: direction {direction} is not one of {', '.join(DIRECTIONS)}")
@@ -118,11 +124,7 @@ def _pin(cell, table):
 
 
 def _device(cell, table):
-    if not isinstance(table, dict):
-        raise ManifestError(f"{cell}: device {table!r} is not a table")
-    name = _need(f"{cell}: device", table, "name", str)
-    where = f"{cell}: device {name}"
-    _unknown(where, table, DEVICE_KEYS)
+    name, where = _entry(cell, "device", table, DEVICE_KEYS)
     sizes = {}
     for key in ("w", "l"):
         value = table.get(key)
