@@ -17,10 +17,25 @@ ifeq ($(strip $(CELLS)),)
 $(error no cells: python3 -m idsel.manifest cannot read $(MANIFEST))
 endif
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := build/lef/idsel_site.lef $(CELLS:%=build/lef/%.lef)
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := build/lef/idsel_site.lef $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all tools gds lef views check unit extract signoff pending probe-cold clean
+# Corners come as name:liberty pairs from the locked specification.
+CHARACTERISED := $(shell python3 -m idsel.characterise cells)
+CORNERS       := $(shell python3 -m idsel.characterise corners)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners: python3 -m idsel.characterise cannot read the specification)
+endif
+corner_name    = $(word 1,$(subst :, ,$(1)))
+corner_liberty = $(word 2,$(subst :, ,$(1)))
+LIBERTY       := $(foreach pair,$(CORNERS),$(call corner_liberty,$(pair)))
+TYPICAL       := $(foreach pair,$(filter typ:%,$(CORNERS)),$(call corner_liberty,$(pair)))
+CHARACTERISER := $(wildcard idsel/characterise/*.py) signoff/idsel.limits.toml $(MANIFEST)
+WORKERS       := $(shell nproc)
+
+.PHONY: all tools gds lef lib verilog views check unit extract characterise signoff pending probe-cold clean
 .DELETE_ON_ERROR:
 
 all: tools gds lef
@@ -51,9 +66,41 @@ $(LEF) &: $(GDS) $(CELLS:%=cells/%.v) $(CELLS:%=cells/%.spice) $(MANIFEST) | too
 	$(PYTHON) -m idsel.verilog check $(CELLS)
 	$(PYTHON) -m idsel.lef $(CELLS)
 
-# committed LEF views
-views: lef
+# ----------------------------------------------------------------------
+# Extraction and characterisation
+# ----------------------------------------------------------------------
+
+extract: $(EXTRACTED) | tools
+	$(PYTHON) -m idsel.views extracted $(CELLS)
+
+build/extracted/%.spice: build/gds/%.gds | tools
+	signoff extract $(CONFIG) $*
+
+# Each cell and corner is a target of its own, so that a changed netlist is
+# characterised again alone.
+define corner_rules
+build/characterise/$(call corner_name,$(1))/%.json: build/extracted/%.spice $(CHARACTERISER) | tools
+	$(PYTHON) -m idsel.characterise cell $$* $(call corner_name,$(1)) --workers $(WORKERS)
+
+$(call corner_liberty,$(1)): $(CHARACTERISED:%=build/characterise/$(call corner_name,$(1))/%.json) $(CHARACTERISER) | tools
+	$(PYTHON) -m idsel.characterise liberty $(call corner_name,$(1))
+endef
+$(foreach pair,$(CORNERS),$(eval $(call corner_rules,$(pair))))
+
+lib: $(LIBERTY)
+
+characterise: lib verilog
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(TYPICAL) $(CELLS:%=cells/%.v) $(MANIFEST) idsel/verilog.py | tools
+	$(PYTHON) -m idsel.verilog fill --liberty $(TYPICAL) --output build/verilog $(CELLS)
+
+# committed views
+views: lef lib verilog
 	$(PYTHON) -m idsel.views install-lef $(CELLS)
+	$(PYTHON) -m idsel.views install-lib $(LIBERTY)
+	$(PYTHON) -m idsel.views install-verilog $(CELLS)
 
 # ----------------------------------------------------------------------
 # Checks
@@ -64,17 +111,14 @@ check: tools
 	$(TIMED) unit    $(MAKE) --no-print-directory unit
 	$(TIMED) layout  $(MAKE) --no-print-directory gds lef
 	$(TIMED) extract $(MAKE) --no-print-directory extract
+	$(TIMED) characterise $(MAKE) --no-print-directory characterise
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@cat build/times.txt
 
 unit: tools
 	$(PYTHON) -m pytest -q tests
 
-extract: gds | tools
-	signoff extract $(CONFIG)
-	$(PYTHON) -m idsel.views extracted $(CELLS)
-
-signoff: gds lef | tools
+signoff: gds lef lib verilog | tools
 	signoff run $(CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -95,4 +139,5 @@ probe-cold: extract
 	    | grep -E '^temp' | tee ../../probe-cold.txt
 
 clean:
-	rm -rf build/gds build/lef build/run build/extracted build/signoff build/times.txt
+	rm -rf build/gds build/lef build/run build/extracted build/characterise build/lib build/verilog \
+	    build/signoff build/times.txt
