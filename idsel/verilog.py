@@ -124,8 +124,9 @@ def arc_delays(printed):
     return found
 
 
-def delays(cell, liberty, sta="sta"):
-    """Rise and fall delay in ns of each specify path, read by OpenSTA at the specify point."""
+def delays(cell, liberty, sta="sta", slew=SPECIFY_SLEW, load=None):
+    """Rise and fall delay in ns of each path, read by OpenSTA at a slew and load, the specify point unless given."""
+    load = SPECIFY_LOAD * cell.drive if load is None else load
     liberty = Path(liberty)
     pins = cell.signal_pins
     inputs = [pin.name for pin in pins if pin.direction == "input"]
@@ -146,8 +147,8 @@ def delays(cell, liberty, sta="sta"):
                           + "set_cmd_units -time ns -capacitance pF\n"
                           + f'read_verilog "{netlist}"\n'
                           + "link_design top\n"
-                          + f"set_input_transition {SPECIFY_SLEW} [get_ports {{{' '.join(inputs)}}}]\n"
-                          + f"set_load {SPECIFY_LOAD * cell.drive:g} [get_ports {{{' '.join(outputs)}}}]\n"
+                          + f"set_input_transition {slew:g} [get_ports {{{' '.join(inputs)}}}]\n"
+                          + f"set_load {load:g} [get_ports {{{' '.join(outputs)}}}]\n"
                           + "".join(f"report_edges -from {INSTANCE}/{source} -to {INSTANCE}/{target} -digits 6\n"
                                     for source, target in paths(cell)))
         try:

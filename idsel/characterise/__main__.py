@@ -101,6 +101,7 @@ def main(argv=None):
     one.add_argument("corner")
     one.add_argument("--workers", type=int)
     one.add_argument("--step-ps", type=float, default=STEP_PS)
+    one.add_argument("--extracted", default=str(EXTRACTED))
     one.add_argument("--results", default=str(RESULTS))
     one.add_argument("--runs", default=str(RUNS))
     lib = actions.add_parser("liberty")
@@ -115,7 +116,8 @@ def main(argv=None):
             print(" ".join(cell.name for cell in load().values() if cell.role in CHARACTERISED))
         elif arguments.action == "cell":
             cost = characterise_cell(arguments.cell, arguments.corner, arguments.workers, arguments.step_ps,
-                                     results=arguments.results, runs=arguments.runs)
+                                     extracted=arguments.extracted, results=arguments.results,
+                                     runs=arguments.runs)
             print(f"characterise  {arguments.cell} at {arguments.corner}: {cost['transients']} transients "
                   f"in {cost['processes']} processes, {cost['cpu_seconds']:.1f} s of CPU")
         else:
