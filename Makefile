@@ -32,10 +32,12 @@ corner_name    = $(word 1,$(subst :, ,$(1)))
 corner_liberty = $(word 2,$(subst :, ,$(1)))
 LIBERTY       := $(foreach pair,$(CORNERS),$(call corner_liberty,$(pair)))
 TYPICAL       := $(foreach pair,$(filter typ:%,$(CORNERS)),$(call corner_liberty,$(pair)))
-CHARACTERISER := $(wildcard idsel/characterise/*.py) signoff/idsel.limits.toml $(MANIFEST)
+STUDIES       := idsel/characterise/threshold.py idsel/characterise/timestep.py
+CHARACTERISER := $(filter-out $(STUDIES),$(wildcard idsel/characterise/*.py)) signoff/idsel.limits.toml $(MANIFEST)
 WORKERS       := $(shell nproc)
 
-.PHONY: all tools gds lef lib verilog views check unit extract characterise signoff pending probe-cold clean
+.PHONY: all tools gds lef lib verilog views check unit extract characterise signoff pending \
+        threshold study-timestep probe-cold clean
 .DELETE_ON_ERROR:
 
 all: tools gds lef
@@ -127,8 +129,16 @@ pending:
 	@sed -e '/^[[:space:]]*#/d' -e '/^[[:space:]]*$$/d' $(PENDING)
 
 # ----------------------------------------------------------------------
-# Probes
+# Design aids and studies, outside CI
 # ----------------------------------------------------------------------
+
+# inverter threshold at every corner, for sizing (review R4)
+threshold: build/extracted/idsel_inv_1.spice | tools
+	$(PYTHON) -m idsel.characterise.threshold idsel_inv_1
+
+# inverter tables at 10 ps and 1 ps maximum step
+study-timestep: build/extracted/idsel_inv_1.spice | tools
+	$(PYTHON) -m idsel.characterise.timestep idsel_inv_1 | tee build/timestep.txt
 
 # Copy the kit's .spiceinit into the run folder, never into the tree.
 # ngspice reads it from the folder it starts in.

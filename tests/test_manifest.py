@@ -196,7 +196,7 @@ def test_rails_bench_holds_every_cell_without_logic():
     instances = sorted(instance.model for instance in top_instances(deck) if instance.name.upper().startswith("X"))
     assert instances == sorted(name for name, cell in LIBRARY.items() if not cell.signal_pins)
 
-    specified = [table["figure"] for table in configuration()["spec"]]
+    specified = [table["figure"] for table in configuration()["spec"] if table["figure"].startswith("rails.")]
     printed = [line.split('"')[1].split(" = ")[0] for line in deck.read_text().splitlines()
                if line.startswith('echo "')]
     assert sorted(specified) == sorted(f"rails.{figure}" for figure in printed)
