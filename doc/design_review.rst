@@ -4,7 +4,8 @@ IDSEL Design Review
 
 This review lists each failing case found in the design with its severity, the fix taken or the
 reason for none, and the test or run that covers it. Section 1 holds the findings of the Design
-Review of the Architecture, and section 2 those of the repair step that followed step 1. Where a
+Review of the Architecture, section 2 those of the repair step that followed step 1, and
+section 3 those of step 2. Where a
 test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
 covering run comes with a later step stand in ``signoff/pending`` until then.
 
@@ -39,8 +40,9 @@ flip-flop (U1 to U3, section 7).
      - blocker
      - Secant search of at most eight runs, a shared reference run, both edges from one
        transient, ``.ic`` for the stored state and a measured maximum step.
-     - Seconds per transient and transients per corner in the IDSEL Run Budget, from steps 2
-       and 3 (pending ``plan:characteriser``).
+     - Seconds per transient and transients per corner of the inverter at each corner in the
+       IDSEL Run Budget, section 3.1, from step 2. The constraint runs come with step 3 (pending
+       ``plan:cell:idsel_dff_1``).
    * - R3
      - A tap tie under its rail breaks pSD.j1 against the mirrored row, and an N+ tie under VDD
        meets the pSD of the row above (pSD.d1).
@@ -54,8 +56,10 @@ flip-flop (U1 to U3, section 7).
      - serious
      - ``idsel_inv_1`` is drawn with Wn 0.54 µm and Wp 1.78 µm, a ratio of 3.3, after the PMOS
        band was moved to hold 1.78 µm in one finger (the IDSEL Row Template, section 7).
-     - The ``vm`` bench at all five corners, and a unit case at 0.469 VDD that must fail,
-       with step 2 (pending ``plan:bench:vm``).
+     - ``signoff run`` spec row ``vm`` at all five corners on the extracted inverter (0.486 VDD
+       at slow_cold to 0.513 VDD at fast_hot). ``tests/test_threshold.py`` judges 0.469 and
+       0.531 VDD outside and 0.471 VDD inside the window of that row, in the project's own
+       sizing report ``make threshold``.
    * - R5
      - The budget left out the second block variant, the ``cold`` bench's fourth corner, the
        benches at every corner and the cell DRC of ``signoff run``.
@@ -82,8 +86,9 @@ flip-flop (U1 to U3, section 7).
      - Setup and hold found to 1 ps miss the rebuilt tolerance of 0.5 ps near zero.
      - minor
      - The search ends at 0.25 ps, and the Liberty is identical for any number of workers.
-     - The characteriser run with 2 and with 8 workers, compared byte for byte, with step 2
-       (pending ``plan:characteriser``).
+     - ``tests/test_characterise.py`` characterises the inverter at fast_hot with 2 and with 8
+       workers and compares the Liberty files byte for byte. The search of setup and hold comes
+       with step 3 (pending ``plan:cell:idsel_dff_1``).
    * - P1
      - NMOS Activ from 0.30 µm puts the drain Metal1 0.08 µm from the rail.
      - serious
@@ -126,16 +131,20 @@ flip-flop (U1 to U3, section 7).
      - The ``cold`` bench is dropped. The corners slow_cold (ss, 3.00 V, −40 °C) and fast_hot
        (ff, 3.60 V, 125 °C) of the locked specification replace it, and every arc is judged at
        every grid point there.
-     - ``make probe-cold`` (outside CI) gave the figures. ``signoff run`` liberty and arcs at
-       slow_cold come with step 2 (pending ``idsel:liberty``).
+     - ``signoff run`` liberty and arcs at slow_cold. In the committed Liberty the rising delay
+       at 3 ns and 1 fF is 240 ps at slow_cold against 140 ps at slow, and
+       ``tests/test_liberty.py`` reads both files through OpenSTA and fails if they are
+       swapped.
    * - S2
      - The fast corner (ff, 3.60 V, −40 °C) is not the fastest for every arc. With a 5 ns ramp
        and 1 fF the inverter's rising output takes 56 ps at 125 °C against 130 ps at −40 °C, so
        hold checked at fast alone misses the shorter path.
      - serious
      - ff, 3.60 V, 125 °C is the corner fast_hot, and ``shift`` judges hold at every corner.
-     - ``signoff run`` arcs at fast_hot with step 2 (pending ``idsel:liberty``). ``shift`` at
-       fast_hot with step 3 (pending ``plan:bench:shift``).
+     - ``signoff run`` arcs at fast_hot. In the committed Liberty the rising delay at 3 ns and
+       1 fF is 56 ps at fast_hot against 130 ps at fast, and ``tests/test_liberty.py`` fails if
+       the two files are swapped. ``shift`` at fast_hot with step 3 (pending
+       ``plan:bench:shift``).
    * - S3
      - The kit's ORFS platform puts Metal2 tracks at 0.42 µm and Metal1 at 0.48 µm, the reverse
        of the technology LEF, and its PDN assumes 3.78 µm rows. In a routed chain of 40
@@ -163,8 +172,9 @@ flip-flop (U1 to U3, section 7).
      - blocker
      - Each corner is costed on its own measured seconds and transient count. An overrun
        changes the method first, then the slew range of the grid, never the corner count.
-     - Per-corner figures in the IDSEL Run Budget from steps 2 and 3 (pending
-       ``plan:characteriser``), renewed by each later step.
+     - Per-corner figures of the inverter in the IDSEL Run Budget, section 3.1, from step 2.
+       Those of the flip-flop's constraint runs with step 3 (pending
+       ``plan:cell:idsel_dff_1``), renewed by each later step.
    * - T2
      - A warm start from the neighbouring slew pair can miss its bracket, since the slews are
        about 12 times apart and a 3 ns clock ramp at slow_cold moves setup by some 100 ps. A
@@ -172,8 +182,8 @@ flip-flop (U1 to U3, section 7).
      - serious
      - A later search starts from its neighbours' answers and widens a bracket that misses.
        Only a coarse bracket that never holds the answer is an error.
-     - A unit case whose answer shifts by 150 ps between neighbours, with step 2 (pending
-       ``plan:characteriser``).
+     - A unit case whose answer shifts by 150 ps between neighbours, with the constraint search
+       of step 3 (pending ``plan:cell:idsel_dff_1``).
    * - T3
      - ORFS times only ``LIB_FILES`` unless ``CORNERS`` is set, and the kit's platform gives the
        typical Liberty, so hold would never be repaired at fast_hot. Icarus ignores ``$hold``,
@@ -197,7 +207,8 @@ flip-flop (U1 to U3, section 7).
        fail ``rebuilt``.
      - minor
      - The views table (the architecture, section 2.3) uses the locked file names.
-     - ``signoff run`` rebuilt of ``lib/*.lib`` with step 2 (pending ``idsel:liberty``).
+     - ``signoff run`` rebuilt of ``lib/*.lib``, whose committed files carry the locked
+       names.
    * - U1
      - D0 and D1 entered the master through transmission gates at the pins. With
        ``idsel_inv_1`` drivers S setup grew from 151 to 192 ps, and at 160 ps the cell stored
@@ -318,3 +329,37 @@ the repair step, and each covering test runs in ``make check``.
        its test is the one check of the committed values. The helper's test is removed, and
        each test matches its own message.
      - ``tests/test_template.py``, ``tests/test_probe_cold.py`` and ``tests/test_views.py``.
+
+3. Findings in Step 2
+=====================
+
+The following table gives the faults found while the characteriser was built (V1 to V3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - V1
+     - A ``meas find`` at the last time point of a transient failed in ngspice, so the output's
+       settling at the end of the second window could not be read, and every grid point
+       failed.
+     - minor
+     - Each transient runs one step past the end of its last window.
+     - Every characterisation run in ``make check``, which fails on a failed measure.
+   * - V2
+     - The Verilog models take their delays at 0.015 pF, a grid point of a drive-1 table only.
+       A cell of drive 2 would take an interpolated delay from its scaled load axis.
+     - minor
+     - The specify load scales with the cell's drive, as the load axis does.
+     - None yet. The first cell of drive 2 comes with step 5.
+   * - V3
+     - The cross-check of pin capacitance against the gate-capacitance sum cannot see a missing
+       NMOS in the sum, which is 19 % of it, inside the 25 % tolerance.
+     - minor
+     - A second test requires every gate on the pin to be counted.
+     - ``tests/test_crosscheck.py``.

@@ -10,8 +10,11 @@ Selector-Merged Flip-Flop (section 2), whose duplicated master pass gates make a
 cost no extra stage.
 
 Magic's SG13G2 device generators draw the transistors, and klayout.db places and wires them into
-flat cells. The row template is described in the IDSEL Row Template, the review findings in the
-IDSEL Design Review and the measured run times in the IDSEL Run Budget, all in `doc/`.
+flat cells. Each cell is extracted by `signoff extract`, and the characteriser in
+`idsel/characterise/` simulates that netlist in ngspice at the five corners of the locked
+specification and writes the Liberty files and the delays of the Verilog models. The row template
+is described in the IDSEL Row Template, the review findings in the IDSEL Design Review and the
+measured run times in the IDSEL Run Budget, all in `doc/`.
 
 ## 2. Cells
 
@@ -39,11 +42,16 @@ The make targets are given in the following table. `make check` is the test comm
 | `make tools` | installs KLayout's Python module and pytest into `build/venv` |
 | `make gds` | draws every cell of the manifest into `build/gds/` |
 | `make lef` | compares each Verilog model with the manifest through Yosys and writes the LEF into `build/lef/` |
-| `make views` | copies the built LEF into the committed `lef/`, and copies nothing unless every file is whole |
+| `make extract` | runs `signoff extract` for each cell and checks that every cell has its extracted netlist |
+| `make lib` | characterises each cell with logic at each corner and writes the five Liberty files into `build/lib/` |
+| `make verilog` | writes each Verilog model with the delays of the typical Liberty into `build/verilog/` |
+| `make characterise` | runs `make lib` and `make verilog` |
+| `make views` | copies the built LEF, Liberty and Verilog models into the committed `lef/`, `lib/` and `cells/`, and copies nothing of a kind unless every file is whole |
 | `make unit` | runs the unit tests in `tests/` |
-| `make extract` | runs `signoff extract` and checks that every cell has its extracted netlist |
 | `make signoff` | runs `signoff run signoff/idsel.toml`, and fails unless it ends in SIGNOFF PASS or SIGNOFF OPEN |
-| `make check` | runs the unit tests, the layout and LEF build, the extraction and the sign-off, and prints the time of each step |
+| `make check` | runs the unit tests, the layout and LEF build, the extraction, the characterisation and the sign-off, and prints the time of each step |
 | `make pending` | prints the rows of `signoff/pending` |
+| `make threshold` | prints the extracted inverter's switching threshold at every corner against the window of the `vm` row, outside CI |
+| `make study-timestep` | characterises the inverter at 10 ps and 1 ps maximum step and prints the greatest differences, outside CI |
 | `make probe-cold` | simulates the extracted inverter at ss and 3.00 V, hot against cold, outside CI |
 | `make clean` | removes what the build wrote, but keeps `build/venv` |
