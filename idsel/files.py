@@ -4,6 +4,7 @@
 
 import os
 import tempfile
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -22,3 +23,14 @@ def replacing(path):
     finally:
         if os.path.exists(partial):
             os.remove(partial)
+
+
+def read_toml(path, error, missing):
+    """The tables of a TOML file; a missing or unreadable file raises error with its own words."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_bytes().decode("utf-8"))
+    except FileNotFoundError:
+        raise error(f"{missing} {path}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"cannot read {path}: {problem}") from None

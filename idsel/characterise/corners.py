@@ -2,10 +2,10 @@
 # corners.py  Corners of the locked specification
 # ----------------------------------------------------------------------
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from idsel.files import read_toml
 from idsel.kit import KIT
 
 SPECIFICATION = Path("signoff") / "idsel.limits.toml"
@@ -54,12 +54,7 @@ def _corner(entry):
 def load(path=SPECIFICATION, kit=KIT):
     """The specification's corners by name, in its order, for the kit the project is built for."""
     path = Path(path)
-    try:
-        specification = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise CornerError(f"no specification {path}") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CornerError(f"cannot read {path}: {error}") from None
+    specification = read_toml(path, CornerError, "no specification")
     if specification.get("kit") != kit:
         raise CornerError(f"{path} is for kit {specification.get('kit')!r}, not {kit}")
     corners = {}

@@ -4,13 +4,13 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from idsel.characterise import corners, decks, ngspice
 from idsel.characterise.corners import CornerError
 from idsel.characterise.function import Function, FunctionError
 from idsel.characterise.ngspice import SimulationError
+from idsel.files import read_toml
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
 from idsel.netlist import NetlistError, subcircuit
@@ -29,12 +29,7 @@ class ThresholdError(ValueError):
 def window(path=CONFIGURATION):
     """The lowest and highest threshold, as shares of VDD, of the configuration's vm row."""
     path = Path(path)
-    try:
-        configuration = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ThresholdError(f"no configuration {path}") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ThresholdError(f"cannot read {path}: {error}") from None
+    configuration = read_toml(path, ThresholdError, "no configuration")
 
     rows = [row for row in configuration.get("spec", []) if isinstance(row, dict) and row.get("name") == ROW]
     if not rows:
