@@ -13,8 +13,9 @@ Magic's SG13G2 device generators draw the transistors, and klayout.db places and
 flat cells. Each cell is extracted by `signoff extract`, and the characteriser in
 `idsel/characterise/` simulates that netlist in ngspice at the five corners of the locked
 specification and writes the Liberty files and the delays of the Verilog models. The row template
-is described in the IDSEL Row Template, the review findings in the IDSEL Design Review and the
-measured run times in the IDSEL Run Budget, all in `doc/`.
+is described in the IDSEL Row Template, the characterisation method in IDSEL Characterisation,
+the review findings in the IDSEL Design Review and the measured run times in the IDSEL Run
+Budget, all in `doc/`.
 
 ## 2. Cells
 
