@@ -52,7 +52,7 @@ def value(text):
         raise NetlistError(f"{text} is not a number") from None
 
 
-def _statements(text):
+def statements(text):
     """Lines joined across + continuations, without comments and blank lines."""
     statements = []
     for line in text.splitlines():
@@ -81,9 +81,9 @@ def _instance(statement):
 
 def subcircuit(path, cell):
     """The subcircuit cell of a netlist file, whole up to its .ends."""
-    statements = _statements(read_text(path))
+    lines = statements(read_text(path))
     start = None
-    for index, statement in enumerate(statements):
+    for index, statement in enumerate(lines):
         words = statement.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             start = index
@@ -92,13 +92,13 @@ def subcircuit(path, cell):
         raise NetlistError(f"{path} holds no subcircuit {cell}")
 
     instances = []
-    for statement in statements[start + 1:]:
+    for statement in lines[start + 1:]:
         words = statement.split()
         keyword = words[0].lower()
         if keyword == ".ends":
             if len(words) > 1 and words[1].lower() != cell.lower():
                 raise NetlistError(f"{path}: subcircuit {cell} ends as {words[1]}")
-            ports = tuple(word for word in statements[start].split()[2:] if "=" not in word)
+            ports = tuple(word for word in lines[start].split()[2:] if "=" not in word)
             return Subcircuit(cell, ports, tuple(instances))
         if keyword == ".subckt":
             raise NetlistError(f"{path}: subcircuit {cell} is cut short before .ends")
@@ -112,7 +112,7 @@ def top_instances(path):
     """Instances of a deck that lie outside every subcircuit, up to its .control or .end."""
     instances = []
     depth = 0
-    for statement in _statements(read_text(path)):
+    for statement in statements(read_text(path)):
         keyword = statement.split()[0].lower()
         if keyword == ".subckt":
             depth += 1
@@ -123,3 +123,11 @@ def top_instances(path):
         elif depth == 0 and not keyword.startswith("."):
             instances.append(_instance(statement))
     return instances
+
+
+def subcircuit_with_ports(path, cell, ports):
+    """The subcircuit of cell, which must have exactly the given ports in that order."""
+    found = subcircuit(path, cell)
+    if list(found.ports) != list(ports):
+        raise NetlistError(f"{path}: ports {' '.join(found.ports)} are not the manifest's {' '.join(ports)}")
+    return found

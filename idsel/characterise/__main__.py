@@ -16,7 +16,7 @@ from idsel.characterise.run import Runner
 from idsel.files import replacing
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
-from idsel.netlist import NetlistError, subcircuit
+from idsel.netlist import NetlistError, subcircuit_with_ports
 
 EXTRACTED = Path("build") / "extracted"
 RESULTS   = Path("build") / "characterise"
@@ -37,10 +37,10 @@ def _cell(library, name):
 
 def _netlist(cell, folder):
     path = Path(folder) / f"{cell.name}.spice"
-    found = subcircuit(path, cell.name)
-    if list(found.ports) != cell.ports:
-        raise CharacteriseError(f"{path}: ports {' '.join(found.ports)} are not the manifest's "
-                                f"{' '.join(cell.ports)}")
+    try:
+        subcircuit_with_ports(path, cell.name, cell.ports)
+    except NetlistError as error:
+        raise CharacteriseError(str(error)) from None
     return path
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from idsel.characterise import decks, ngspice
 from idsel.kit import kit_file
-from idsel.netlist import NetlistError, read_text, subcircuit, value
+from idsel.netlist import NetlistError, read_text, statements, subcircuit, value
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 
@@ -62,19 +62,6 @@ class Models:
 # Model cards of the kit
 # ----------------------------------------------------------------------
 
-def _statements(path):
-    statements = []
-    for line in read_text(path).splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and statements:
-            statements[-1] += " " + stripped[1:]
-        else:
-            statements.append(stripped)
-    return statements
-
-
 def _settings(text):
     return {name.lower(): setting.lower() for name, setting in PARAMETER.findall(text)}
 
@@ -84,7 +71,7 @@ def _models(library, process):
     """The corner's parameters, and the cards and device subcircuits of the files its section includes."""
     section = f"mos_{process}"
     parameters, queue, inside = {}, [], False
-    for statement in _statements(library):
+    for statement in statements(read_text(library)):
         words = statement.split()
         keyword = words[0].lower()
         if keyword == ".lib" and len(words) == 2:
@@ -105,7 +92,7 @@ def _models(library, process):
             continue
         seen.add(path)
         device = None
-        for statement in _statements(path):
+        for statement in statements(read_text(path)):
             words = statement.split()
             keyword = words[0].lower()
             if keyword == ".include":

@@ -13,7 +13,7 @@ from idsel.characterise.ngspice import SimulationError
 from idsel.files import read_toml
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
-from idsel.netlist import NetlistError, subcircuit
+from idsel.netlist import NetlistError, subcircuit_with_ports
 
 CONFIGURATION = Path("signoff") / "idsel.toml"
 ROW           = "vm"
@@ -94,10 +94,7 @@ def deck(cell, corner, netlist):
 def measure(cell, corner, netlist, folder, ngspice_command="ngspice"):
     """The threshold of the inverter in netlist at corner, as a share of VDD, run in folder."""
     text = deck(cell, corner, netlist)
-    found = subcircuit(netlist, cell.name)
-    if list(found.ports) != cell.ports:
-        raise ThresholdError(f"{netlist}: ports {' '.join(found.ports)} are not the manifest's "
-                             f"{' '.join(cell.ports)}")
+    subcircuit_with_ports(netlist, cell.name, cell.ports)
     figures = ngspice.run(text, folder, ["threshold"], ngspice_command)
     return figures["threshold"] / corner.vdd
 
