@@ -32,12 +32,12 @@ corner_name    = $(word 1,$(subst :, ,$(1)))
 corner_liberty = $(word 2,$(subst :, ,$(1)))
 LIBERTY       := $(foreach pair,$(CORNERS),$(call corner_liberty,$(pair)))
 TYPICAL       := $(foreach pair,$(filter typ:%,$(CORNERS)),$(call corner_liberty,$(pair)))
-STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py)
+STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py shift.py)
 CHARACTERISER := $(filter-out $(STUDIES),$(wildcard idsel/characterise/*.py)) signoff/idsel.limits.toml $(MANIFEST)
 WORKERS       := $(shell nproc)
 
 .PHONY: all tools gds lef lib verilog views check unit extract characterise signoff pending \
-        threshold study-timestep probe-cold clean
+        threshold shift study-timestep probe-cold clean
 .DELETE_ON_ERROR:
 
 all: tools gds lef
@@ -135,6 +135,10 @@ pending:
 # inverter threshold at every corner, for sizing (review R4)
 threshold: build/extracted/idsel_inv_1.spice | tools
 	$(PYTHON) -m idsel.characterise.threshold idsel_inv_1
+
+# flip-flop driving its own kind at every corner and clock slew
+shift: build/extracted/idsel_dff_1.spice | tools
+	$(PYTHON) -m idsel.characterise.shift report | tee build/shift.txt
 
 # inverter tables at 10 ps and 1 ps maximum step
 study-timestep: build/extracted/idsel_inv_1.spice | tools

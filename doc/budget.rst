@@ -15,31 +15,31 @@ with each table. Figures from step 1 are kept where no later run measured the sa
 =================
 
 The steps of ``make check`` are given in the following table, from the run
-``taskset -c 0,1 make check`` after ``make clean`` at the end of step 2, with four cells
-(``idsel_inv_1``, ``idsel_tap_1``, ``idsel_fill_1`` and ``idsel_fill_2``) and five corners. The
-whole run took 114.8 s of wall time.
+``taskset -c 0,1 make check`` after ``make clean`` at the end of step 3, with five cells
+(``idsel_inv_1``, ``idsel_tap_1``, ``idsel_fill_1``, ``idsel_fill_2`` and ``idsel_dff_1``) and
+five corners. The whole run took 515 s of wall time. The step-2 run of four cells took 114.8 s.
 
 +------------------------------------------+--------+--------+
 | Step                                     | Wall s | CPU s  |
 +==========================================+========+========+
-| unit tests, 307 of them                  | 42.7   | 48.2   |
+| unit tests, 376 of them                  | 62.1   | 70.8   |
 +------------------------------------------+--------+--------+
-| devices, assembly and LEF, four cells    | 4.7    | 4.6    |
+| devices, assembly and LEF, five cells    | 3.7    | 3.7    |
 +------------------------------------------+--------+--------+
-| ``signoff extract``, four cells          | 9.2    | 9.5    |
+| ``signoff extract``, five cells          | 7.4    | 7.8    |
 +------------------------------------------+--------+--------+
-| characterisation of the inverter at five | 16.7   | 26.3   |
-| corners, Liberty and Verilog models      |        |        |
+| characterisation of the inverter and the | 318.0  | 570.9  |
+| flip-flop at five corners, Liberty and   |        |        |
+| Verilog models                           |        |        |
 +------------------------------------------+--------+--------+
-| ``signoff run signoff/idsel.toml``       | 39.9   | 75.4   |
+| ``signoff run signoff/idsel.toml``       | 123.9  | 242.3  |
 +------------------------------------------+--------+--------+
-| sum of the steps                         | 113.2  | 164.0  |
+| sum of the steps                         | 515.1  | 895.5  |
 +------------------------------------------+--------+--------+
 
-The unit tests took 17.3 s at the end of the repair after step 1 and grew with the tests of the
-characteriser, which run ngspice on the extracted inverter of ``tests/fixtures/``. Extraction
-now runs ``signoff extract`` once for each cell, so that a changed cell is extracted alone, and
-took 9.2 s against 2.3 s for one run over all four cells.
+The unit tests grew by 19 s with the flip-flop's tests, which run ngspice on its schematic and on
+its extracted netlist in ``tests/fixtures/``. The Liberty files of this run are byte for byte
+those that an earlier run with seven workers wrote and ``make views`` committed.
 
 3. Characterisation
 ===================
@@ -48,8 +48,8 @@ took 9.2 s against 2.3 s for one run over all four cells.
 ------------------------
 
 The cost of characterising ``idsel_inv_1`` at each corner is given in the following table, from
-the cost files ``build/characterise/CORNER/idsel_inv_1.cost.json`` of the run of section 2.
-Each corner ran eight ngspice processes, seven of seven transients each (one input slew, seven
+the cost files ``build/characterise/CORNER/idsel_inv_1.cost.json`` of the step-2 run
+``taskset -c 0,1 make check`` of four cells. Each corner ran eight ngspice processes, seven of seven transients each (one input slew, seven
 loads) and one for leakage, on a pool of two workers. A transient gives both output edges. The
 seconds per transient are the CPU seconds of all eight processes, loading of the deck and the
 leakage operating points included, divided by the 49 transients.
@@ -77,8 +77,8 @@ runs about 500 combinational transients a corner. At each corner's own figure ab
 50 s at typ, 48 s at slow, 45 s at slow_cold, 40 s at fast and 45 s at fast_hot, 3.8 CPU minutes
 in all, against the 55 CPU minutes of the whole characterisation line. The inverter is the
 smallest cell, and a cell with more nodes costs more per time point, so this part is measured
-again with the multiplexer of step 4. The constraint runs of step 3 are the larger part of the
-line and are not measured yet.
+again with the multiplexer of step 4. The constraint runs of step 3, the larger part of the
+line, are measured in section 3.3.
 
 3.2 Maximum Time Step
 ---------------------
@@ -107,6 +107,100 @@ The delay stays within 0.34 ps of the 1 ps run at every corner, inside the 0.5 p
 must keep, so the step stays at 10 ps. The transitions move by up to 2.1 ps, at the largest load
 where the transition is over 700 ps, so the difference is under 0.3 % there.
 
+3.3 Cost of the Flip-Flop
+-------------------------
+
+The cost of characterising ``idsel_dff_1`` at each corner is given in the following table, from
+the cost files ``build/characterise/CORNER/idsel_dff_1.cost.json`` of the run of section 2, on a
+pool of two workers. The clock-to-Q phase runs one process per input slew. The constraint phase
+runs eight ngspice sessions in pipe mode, four setup and hold tables and four pulse-width
+searches (two clock levels, each storing either value), each loading its circuit once. The
+preparation run and the leakage operating point took 1.9 s of CPU at every corner and are left
+out of the table.
+
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| Corner     | Clock-to-Q | CPU s | CPU s a   | Constraint | CPU s | CPU s a | All   | All    |
+|            | transients |       | transient | runs       |       | run     | CPU s | wall s |
++============+============+=======+===========+============+=======+=========+=======+========+
+| typ        | 51         | 35.4  | 0.695     | 489        | 68.1  | 0.139   | 105.5 | 58.8   |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| slow       | 77         | 60.9  | 0.791     | 481        | 78.1  | 0.162   | 141.0 | 78.0   |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| slow_cold  | 52         | 38.4  | 0.739     | 497        | 65.1  | 0.131   | 105.5 | 58.4   |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| fast       | 49         | 35.3  | 0.721     | 506        | 60.9  | 0.120   | 98.1  | 55.0   |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| fast_hot   | 52         | 36.9  | 0.709     | 477        | 61.3  | 0.129   | 100.1 | 55.7   |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+| five       | 281        | 207.0 | 0.737     | 2,450      | 333.6 | 0.136   | 550.2 | 305.8  |
+| corners    |            |       |           |            |       |         |       |        |
++------------+------------+-------+-----------+------------+-------+---------+-------+--------+
+
+A clock-to-Q transient runs both output edges, and at the first load of each slew also the
+edges that move no output, so it costs about twelve times a transient of the inverter, which
+took 0.06 CPU s in the same run. At slow, 28 points
+had not settled in their first window and ran again. No separate reference run was needed, since
+the clock-to-Q table holds the reference at each constraint clock slew and the constraint load.
+
+The runs per search are given in the following table, from the answers' run counts in
+``build/characterise/CORNER/idsel_dff_1.json`` of the same run. A setup and hold table has one
+first search from the coarse bracket and eight later ones from their neighbours. A pulse-width
+search at the first clock slew starts from its coarse bracket, and the two later ones from the
+answer at the slew before.
+
++------------+-------------------+------------+------------+-------------+------------+
+| Corner     | First searches,   | Later,     | Later,     | Pulse, mean | Pulse,     |
+|            | four tables       | mean       | greatest   | of later    | greatest   |
++============+===================+============+============+=============+============+
+| typ        | 14, 15, 11, 12    | 8.00       | 13         | 15.4        | 19         |
++------------+-------------------+------------+------------+-------------+------------+
+| slow       | 11, 15, 12, 14    | 7.69       | 16         | 15.1        | 19         |
++------------+-------------------+------------+------------+-------------+------------+
+| slow_cold  | 13, 14, 17, 14    | 8.06       | 16         | 14.9        | 20         |
++------------+-------------------+------------+------------+-------------+------------+
+| fast       | 16, 13, 10, 14    | 8.41       | 13         | 15.0        | 21         |
++------------+-------------------+------------+------------+-------------+------------+
+| fast_hot   | 15, 12, 11, 14    | 7.91       | 15         | 13.9        | 17         |
++------------+-------------------+------------+------------+-------------+------------+
+
+The later setup and hold searches took 7.7 to 8.4 runs, as the probe's 7.9 of the architecture,
+section 5.2. The pulse-width searches take almost twice as many, because the width grows by up
+to 0.5 ns between clock slews 12 times apart and the warm start widens from 5 ps. The constraint
+searches took 333.6 CPU s at five corners, 5.6 CPU minutes.
+
+3.4 Flip-Flop Driving its Own Kind
+----------------------------------
+
+The run ``make shift`` (``python -m idsel.characterise.shift report`` on the extracted netlist,
+outside CI) gave the figures in the following table, the least shift of each corner over the
+clock slews 0.02, 0.3 and 3.0 ns. Shift is the launching flip-flop's clock-to-Q into the second
+flip-flop's D less the second flip-flop's hold at that D's slew, for each output edge, and the
+smaller of the two. The race figure is the greatest move of the second flip-flop's output during
+the launching cycle, two flip-flops back to back on one clock ramp.
+
++------------+-------------+------------+--------------------+---------------------+
+| Corner     | Least shift | At clock   | Shift at 3 ns      | Race at 3 ns, VDD   |
+|            | ps          | slew, ns   | clock slew, ps     |                     |
++============+=============+============+====================+=====================+
+| typ        | 382.6       | 0.02       | 432.7              | 0.0001              |
++------------+-------------+------------+--------------------+---------------------+
+| slow       | 586.5       | 0.02       | 653.5              | 0.0001              |
++------------+-------------+------------+--------------------+---------------------+
+| slow_cold  | 420.5       | 0.02       | 471.3              | 0.0001              |
++------------+-------------+------------+--------------------+---------------------+
+| fast       | 270.8       | 0.02       | 309.9              | 0.0001              |
++------------+-------------+------------+--------------------+---------------------+
+| fast_hot   | 382.9       | 0.02       | 436.5              | 0.0001              |
++------------+-------------+------------+--------------------+---------------------+
+
+Fast at a clock slew of 0.02 ns binds, at 270.8 ps against the specification's 50 ps, and the
+``shift`` row of ``signoff run`` gave the same 270.77 ps there. A 3 ns clock lengthens clock-to-Q
+more than it lengthens hold, so no corner binds at the largest slew. The race-through case at
+3 ns moved the second output by 0.0001 VDD at fast and at fast_hot, against the 0.10 VDD of the
+``race`` row of step 4. ``tests/test_shift.py`` repeats the rising edge at typ and 0.02 ns with a
+second simulation, in which the second flip-flop's clock is delayed. It starts to fail 3 ps past
+the shift that the bench found, and the test holds it within 10 ps.
+
 4. Checks of ``signoff run``
 ============================
 
@@ -114,74 +208,90 @@ The checks of ``signoff run`` in the run of section 2 are given in the following
 seconds that its report gives for each. The checks run side by side on two cores, so their times
 do not add up to the run's wall time, and each is longer than it would be alone.
 
-+-------------+--------+---------------------------------------------+
-| Check       | s      | Work                                        |
-+=============+========+=============================================+
-| drc         | 36     | the kit's KLayout deck on four cells, each  |
-|             |        | placed between taps                         |
-+-------------+--------+---------------------------------------------+
-| abutment    | 30     | 36 side-by-side junctions in 10 rows        |
-+-------------+--------+---------------------------------------------+
-| lvs         | 3      | Magic and netgen on four cells              |
-+-------------+--------+---------------------------------------------+
-| pex         | 3      | four extracted netlists                     |
-+-------------+--------+---------------------------------------------+
-| lef         | 0      | size, site, pins and cover of four LEF      |
-+-------------+--------+---------------------------------------------+
-| original    | 0      | one cell with devices against 168 kit cells |
-+-------------+--------+---------------------------------------------+
-| logic       | 33     | the inverter at five corners, and the       |
-|             |        | ``rails`` bench for the tap and the fills   |
-+-------------+--------+---------------------------------------------+
-| liberty     | 2      | five Liberty files in OpenSTA and Yosys     |
-+-------------+--------+---------------------------------------------+
-| arcs        | 38     | the inverter's tables, capacitance, leakage |
-|             |        | and energy at five corners                  |
-+-------------+--------+---------------------------------------------+
-| spec        | 36     | the ``rails`` and ``vm`` benches at five    |
-|             |        | corners                                     |
-+-------------+--------+---------------------------------------------+
-| rebuilt     | 0      | five LEF, five Liberty and four Verilog     |
-|             |        | files                                       |
-+-------------+--------+---------------------------------------------+
-| lock        | 0      | one locked file                             |
-+-------------+--------+---------------------------------------------+
++-------------+--------+-----------------------------------------------+
+| Check       | s      | Work                                          |
++=============+========+===============================================+
+| drc         | 16     | the kit's KLayout deck on five cells, each    |
+|             |        | placed between taps                           |
++-------------+--------+-----------------------------------------------+
+| abutment    | 25     | every pair and flip of the five cells         |
++-------------+--------+-----------------------------------------------+
+| lvs         | 3      | Magic and netgen on five cells                |
++-------------+--------+-----------------------------------------------+
+| pex         | 3      | five extracted netlists                       |
++-------------+--------+-----------------------------------------------+
+| lef         | 0      | size, site, pins and cover of five LEF        |
++-------------+--------+-----------------------------------------------+
+| original    | 0      | two cells with devices against 168 kit cells  |
++-------------+--------+-----------------------------------------------+
+| logic       | 49     | the inverter and the flip-flop at five        |
+|             |        | corners, and the ``rails`` bench              |
++-------------+--------+-----------------------------------------------+
+| liberty     | 1      | five Liberty files in OpenSTA and Yosys       |
++-------------+--------+-----------------------------------------------+
+| arcs        | 122    | both cells' tables, capacitance, leakage and  |
+|             |        | energy, and the flip-flop's setup, hold and   |
+|             |        | pulse width, at five corners                  |
++-------------+--------+-----------------------------------------------+
+| spec        | 92     | the ``rails``, ``vm`` and ``shift`` benches   |
+|             |        | at five corners                               |
++-------------+--------+-----------------------------------------------+
+| rebuilt     | 0      | six LEF, five Liberty and five Verilog files  |
++-------------+--------+-----------------------------------------------+
+| lock        | 0      | one locked file                               |
++-------------+--------+-----------------------------------------------+
 
-The models checks alone, in the run
-``taskset -c 0,1 signoff run signoff/idsel.toml --only logic,liberty,arcs``, took 8.2 s of wall
-time and 14.2 s of CPU, 2.8 s of CPU a corner for the inverter, of which the report gives
-logic 6.7 s, liberty 0.9 s and arcs 6.9 s. Scaled by cell count to the 11 cells with logic of
-the library, they need about 2.6 CPU minutes at five corners. The flip-flops' arcs add a setup,
-hold and pulse-width run at one grid point each, so this estimate is renewed with steps 3 and 4.
-routed did not run, since the block does not exist yet.
+The whole run took 123.9 s of wall time and 242.3 s of CPU, against 39.9 s and 75.4 s for the
+four cells of step 2, so the flip-flop added 2.8 CPU minutes, most of it in arcs and in the
+``shift`` bench. routed did not run, since the block does not exist yet.
 
 5. Budget
 =========
 
 The budget for one CI run is given in the following table. The estimate columns are those of
-the architecture, section 9. The measured columns scale the runs of section 2 by cell count to
-the 15 cells of the library, and stay empty where no step has measured the line yet. The drawn
-checks of ``signoff run`` took 40.1 s of CPU for four cells in the repair after step 1, 10 s a
-cell, so for 15 cells they need about 2.5 CPU minutes. The abutment check grows with the number
-of pairs up to its cap of 500 junctions and took 19 s of wall time for 36 of them in that run.
-Scaled by junctions, 500 would take about 4.4 minutes, which has to be measured again as cells
-are added.
+the architecture, section 9. The measured columns scale the runs of section 2 to the 15 cells
+of the library and stay empty where no step has measured the line yet.
+
+The characterisation line is scaled corner by corner, each corner at its own measured cost. The
+library's flip-flops (``idsel_dff_1``, ``idsel_dff_2`` and ``idsel_selff2_1``) give 216 setup
+and hold searches a corner, 24 tables of nine, and 36 pulse-width searches. Each takes that
+corner's mean runs of section 3.3, first and later searches apart, at that corner's seconds a
+constraint run. The clock-to-Q work is three times the flip-flop's, and 500 combinational
+transients run at the inverter's cost of the same run. The result is given in the following
+table, in CPU seconds.
+
++------------+--------------+--------------+-------------+------------+---------------+-------+
+| Corner     | Setup and    | Pulse-width  | Constraint  | Clock-to-Q | Combinational | All   |
+|            | hold runs    | runs         | CPU s       | CPU s      | CPU s         | CPU s |
++============+==============+==============+=============+============+===============+=======+
+| typ        | 1,848        | 543          | 333         | 106        | 31            | 477   |
++------------+--------------+--------------+-------------+------------+---------------+-------+
+| slow       | 1,788        | 549          | 379         | 183        | 30            | 598   |
++------------+--------------+--------------+-------------+------------+---------------+-------+
+| slow_cold  | 1,896        | 543          | 320         | 115        | 29            | 470   |
++------------+--------------+--------------+-------------+------------+---------------+-------+
+| fast       | 1,932        | 552          | 299         | 106        | 28            | 439   |
++------------+--------------+--------------+-------------+------------+---------------+-------+
+| fast_hot   | 1,830        | 516          | 302         | 111        | 29            | 447   |
++------------+--------------+--------------+-------------+------------+---------------+-------+
+
+The preparation and leakage runs add 6 s a corner and are in the last column. The five corners
+need 2,431 CPU s, 40.5 CPU minutes, and 20.3 minutes of wall time on two cores if the groups
+share the cores evenly, as they did in the run of section 2 (550 CPU s in 306 s). The SEL
+flip-flop has more nodes than the D flip-flop and is costed here at the D flip-flop's figures,
+so this line is measured again with step 4.
 
 +--------------------------------------------+----------+----------+----------+----------+
 | Step                                       | Estimate | Estimate | Measured | Measured |
 |                                            | CPU min  | wall min | CPU min  | wall min |
 +============================================+==========+==========+==========+==========+
-| install, unit tests                        | 1        | 1        | 1.1      | 1.0      |
+| install, unit tests                        | 1        | 1        | 1.2      | 1.0      |
 +--------------------------------------------+----------+----------+----------+----------+
-| devices, assembly, LEF for 15 cells        | 0.5      | 0.5      | 0.3      | 0.3      |
+| devices, assembly, LEF for 15 cells        | 0.5      | 0.5      | 0.2      | 0.2      |
 +--------------------------------------------+----------+----------+----------+----------+
-| ``signoff extract`` for 15 cells           | 0.3      | 0.2      | 0.6      | 0.6      |
+| ``signoff extract`` for 15 cells           | 0.3      | 0.2      | 0.4      | 0.4      |
 +--------------------------------------------+----------+----------+----------+----------+
-| characterisation, 5 corners, about 2,400   | 55       | 28       |          |          |
-| runs a corner                              |          |          |          |          |
-+--------------------------------------------+----------+----------+----------+----------+
-| of which 500 combinational transients a    |          |          | 3.8      | 1.9      |
-| corner, at the inverter's cost             |          |          |          |          |
+| characterisation, 5 corners                | 55       | 28       | 40.5     | 20.3     |
 +--------------------------------------------+----------+----------+----------+----------+
 | block, SEL variant through ORFS            | 6        | 4        |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
@@ -190,10 +300,12 @@ are added.
 | ``signoff run``, whole, with its benches   | 30       | 18       |          |          |
 | and faults, 5 corners                      |          |          |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
-| total                                      | 94       | 53       |          |          |
+| total, measured lines with the estimates   | 94       | 53       | 79.3     | 44.9     |
+| of the others                              |          |          |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
 
-The first three lines and the combinational part of characterisation are measured. The
-constraint runs, the block and the checks, benches and faults of ``signoff run`` keep their
-estimates until steps 3 to 5 measure them, and the 60-minute limit holds on the estimates with
-7 minutes to spare.
+The first four lines are measured and scaled. With the estimates of the block, the gate-level
+bench and ``signoff run``, CI needs about 45 minutes on two cores, inside the 60-minute limit
+with 15 minutes to spare, so the method of section 5.2 of the architecture stands without a
+change of grid. The whole ``signoff run`` of five cells took 4.0 CPU minutes and 2.1 minutes of
+wall time (section 4), and its estimate for 15 cells is renewed as the cells come.

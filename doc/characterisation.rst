@@ -110,15 +110,105 @@ line of ngspice and a grid point that is missing from a table each stop the run.
 fills stand in every Liberty file with their area alone, marked ``dont_use`` and
 ``dont_touch``, and the fills as filler cells.
 
-4. Verilog Models
+4. Flip-Flops
+=============
+
+A flip-flop's storage comes from the manifest's ``ff`` table, its clock from ``clocked_on`` and
+its data pin from ``next_state``. The characteriser first moves the cell through all eight
+states of clock, data and output by real edges of 0.05 ns, waiting 4 ns after each, and records
+every internal node of the netlist in each state. The output must have settled within 10⁻⁴ VDD
+over the last nanosecond of each wait, and the wait doubles until it has. Every later run starts
+from one of these states, set with ``.ic`` on every internal node, the stack nodes of the
+clocked inverters included, so that a stack node holds the voltage that real edges leave on it
+and not the middle voltage of a DC solution.
+
+Clock-to-Q comes from one transient per grid point, which starts with clock low, data high and
+output low. The windows of the transient are given in the following table. The first four run at
+every load, and the first load of each slew runs all eight, for the figures of the edges that
+move no output. A window in which the output moves lasts as a combinational window does, and
+every other window lasts the ramp and 1 ns. No edge starts before the output has settled within
+10⁻⁴ VDD, and a point that has not is run again with its extra time doubled.
+
++--------+--------------+---------------+--------------------------------------------------+
+| Window | Edge         | Output        | Figures                                          |
++========+==============+===============+==================================================+
+| 1      | clock rises  | rises         | ``cell_rise``, ``rise_transition``, output       |
+|        |              |               | ``rise_power``, clock rise capacitance           |
++--------+--------------+---------------+--------------------------------------------------+
+| 2      | clock falls  | stays high    | clock fall capacitance                           |
++--------+--------------+---------------+--------------------------------------------------+
+| 3      | data falls   | stays high    | data ``fall_power`` and fall capacitance         |
++--------+--------------+---------------+--------------------------------------------------+
+| 4      | clock rises  | falls         | ``cell_fall``, ``fall_transition``, output       |
+|        |              |               | ``fall_power``, clock rise capacitance           |
++--------+--------------+---------------+--------------------------------------------------+
+| 5      | clock falls  | stays low     | clock fall capacitance                           |
++--------+--------------+---------------+--------------------------------------------------+
+| 6      | clock rises  | stays low     | clock ``rise_power`` and rise capacitance        |
++--------+--------------+---------------+--------------------------------------------------+
+| 7      | clock falls  | stays low     | clock ``fall_power`` and fall capacitance        |
++--------+--------------+---------------+--------------------------------------------------+
+| 8      | data rises   | stays low     | data ``rise_power`` and rise capacitance         |
++--------+--------------+---------------+--------------------------------------------------+
+
+The clock pin's ``internal_power`` holds the energy of a clock edge that moves no output, and
+the output's ``internal_power`` related to the clock holds the energy of its clock edge less that
+of window 6 at the same slew, so that a tool adding both counts each edge once. The pin tables
+hang on the input slew alone. Leakage comes from one operating point of eight copies of the cell,
+one per state, each held in its state by ``.nodeset`` on every internal node.
+
+Setup and hold are found on a 3 × 3 grid of data and clock slews of 0.02, 0.3 and 3.0 ns, at a
+load of 0.015 pF times the drive. The criterion is the plan's: clock-to-Q has grown by 10 % over
+its value with a long setup, which is the clock-to-Q table's entry at that slew and load. A run
+is judged by the output's voltage at 1.1 times that clock-to-Q past the clock edge, and it passes
+where the output has crossed the middle toward its new level. The transient ends at 1.3 times
+that clock-to-Q past the clock edge. The four tables and their start states are given in the
+following table.
+
++--------------------+--------------------+---------------------------+--------------------+
+| Table              | Data edge          | Start state (clock, data, | Output edge judged |
+|                    |                    | output)                   |                    |
++====================+====================+===========================+====================+
+| setup, rise        | rises before clock | 0, 0, 0                   | rises              |
++--------------------+--------------------+---------------------------+--------------------+
+| setup, fall        | falls before clock | 0, 1, 1                   | falls              |
++--------------------+--------------------+---------------------------+--------------------+
+| hold, rise         | rises after clock  | 0, 0, 1                   | falls              |
++--------------------+--------------------+---------------------------+--------------------+
+| hold, fall         | falls after clock  | 0, 1, 0                   | rises              |
++--------------------+--------------------+---------------------------+--------------------+
+
+Each table is one ngspice session in pipe mode, with its circuit loaded once, which the search
+feeds run after run. The first search of a table brackets the answer between plus and minus the
+two ramps and three times clock-to-Q. It must fail at the lower end and pass at the upper end,
+and a bracket that does not hold the answer stops the run as a cell that never fails or never
+passes. Each later search starts from its neighbours. With three neighbours it is their
+parallelogram, with one data slew neighbour that neighbour's answer, and with one clock slew
+neighbour that answer moved by the change in clock-to-Q between the two clock slews, earlier for
+setup and later for hold. A warm start runs its guess, steps 5 ps toward the answer and doubles
+the step until the margin changes sign, within the coarse bracket. False position with the
+Illinois step then closes the bracket to 0.25 ps, and the passing end is the table entry. A
+search stops after 60 runs, counted.
+
+The minimum pulse width of each clock level is found the same way at the three clock slews,
+once storing a 1 over a stored 0 and once storing a 0 over a stored 1, and the table takes the
+longer. A high pulse starts from clock low, a low pulse from clock high, and either passes when
+the output has crossed the middle toward the new value at 1.1 times clock-to-Q past the clock's
+last rising edge. A pulse shorter than its ramp is a triangle whose middle crossings lie the
+width apart. The first search of each level and value starts from a bracket of 0.25 ps and the
+ramp with three times clock-to-Q, and the next clock slew starts from the answer before it.
+
+5. Verilog Models
 =================
 
 ``python -m idsel.verilog fill`` reads the typical Liberty through OpenSTA and writes each model
 with a ``specify`` block of the rise and fall delay of every path, taken at an input slew of
-0.12 ns and a load of 0.015 pF times the drive, both grid points of the tables. The lines it
-writes stand between two comments that name it, and filling a model again replaces them.
+0.12 ns and a load of 0.015 pF times the drive, both grid points of the tables. A flip-flop's
+block holds its clock-to-Q path and one ``$setuphold`` check with the larger of the rising and
+falling setup and hold at that slew, which may be negative. The lines it writes stand between
+two comments that name it, and filling a model again replaces them.
 
-5. Checks of the Method
+6. Checks of the Method
 =======================
 
 The checks of the method are given in the following table, with the test or run of each.
@@ -143,4 +233,18 @@ The checks of the method are given in the following table, with the test or run 
 +------------------------------------------+-----------------------------------------------+
 | every table, capacitance, leakage and    | ``signoff run`` arcs, at five corners         |
 | energy against fresh ngspice runs        |                                               |
++------------------------------------------+-----------------------------------------------+
+| brackets, warm starts that miss by       | ``tests/test_search.py``                      |
+| 150 ps, a neighbour far off, and a cell  |                                               |
+| that fails everywhere or never           |                                               |
++------------------------------------------+-----------------------------------------------+
+| the same constraint answers from 1 and 2 | ``tests/test_sequential.py``                  |
+| workers                                  |                                               |
++------------------------------------------+-----------------------------------------------+
+| setup with D driven by ``idsel_inv_1``   | ``tests/test_driver.py``                      |
+| within 2 ps of a straight ramp of the    |                                               |
+| same slew                                |                                               |
++------------------------------------------+-----------------------------------------------+
+| the ``shift`` figure against a second    | ``tests/test_shift.py``                       |
+| simulation with a delayed capture clock  |                                               |
 +------------------------------------------+-----------------------------------------------+

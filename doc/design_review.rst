@@ -4,8 +4,8 @@ IDSEL Design Review
 
 This review lists each failing case found in the design with its severity, the fix taken or the
 reason for none, and the test or run that covers it. Section 1 holds the findings of the Design
-Review of the Architecture, section 2 those of the repair step that followed step 1, and
-section 3 those of step 2. Where a
+Review of the Architecture, section 2 those of the repair step that followed step 1, section 3
+those of step 2 and section 4 those of step 3. Where a
 test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
 covering run comes with a later step stand in ``signoff/pending`` until then.
 
@@ -41,8 +41,8 @@ flip-flop (U1 to U3, section 7).
      - Secant search of at most eight runs, a shared reference run, both edges from one
        transient, ``.ic`` for the stored state and a measured maximum step.
      - Seconds per transient and transients per corner of the inverter at each corner in the
-       IDSEL Run Budget, section 3.1, from step 2. The constraint runs come with step 3 (pending
-       ``plan:cell:idsel_dff_1``).
+       IDSEL Run Budget, section 3.1, from step 2, and of the flip-flop's clock-to-Q and
+       constraint runs in section 3.3, from step 3.
    * - R3
      - A tap tie under its rail breaks pSD.j1 against the mirrored row, and an N+ tie under VDD
        meets the pSD of the row above (pSD.d1).
@@ -87,8 +87,9 @@ flip-flop (U1 to U3, section 7).
      - minor
      - The search ends at 0.25 ps, and the Liberty is identical for any number of workers.
      - ``tests/test_characterise.py`` characterises the inverter at fast_hot with 2 and with 8
-       workers and compares the Liberty files byte for byte. The search of setup and hold comes
-       with step 3 (pending ``plan:cell:idsel_dff_1``).
+       workers and compares the Liberty files byte for byte. ``tests/test_sequential.py`` runs
+       two constraint tables of the flip-flop with 1 and with 2 workers and requires equal
+       answers.
    * - P1
      - NMOS Activ from 0.30 µm puts the drain Metal1 0.08 µm from the rail.
      - serious
@@ -143,8 +144,8 @@ flip-flop (U1 to U3, section 7).
      - ff, 3.60 V, 125 °C is the corner fast_hot, and ``shift`` judges hold at every corner.
      - ``signoff run`` arcs at fast_hot. In the committed Liberty the rising delay at 3 ns and
        1 fF is 56 ps at fast_hot against 130 ps at fast, and ``tests/test_liberty.py`` fails if
-       the two files are swapped. ``shift`` at fast_hot with step 3 (pending
-       ``plan:bench:shift``).
+       the two files are swapped. ``shift`` passes at every corner in ``signoff run``, 270.8 ps
+       at fast and 382.9 ps at fast_hot (the IDSEL Run Budget, section 3.4).
    * - S3
      - The kit's ORFS platform puts Metal2 tracks at 0.42 µm and Metal1 at 0.48 µm, the reverse
        of the technology LEF, and its PDN assumes 3.78 µm rows. In a routed chain of 40
@@ -172,9 +173,9 @@ flip-flop (U1 to U3, section 7).
      - blocker
      - Each corner is costed on its own measured seconds and transient count. An overrun
        changes the method first, then the slew range of the grid, never the corner count.
-     - Per-corner figures of the inverter in the IDSEL Run Budget, section 3.1, from step 2.
-       Those of the flip-flop's constraint runs with step 3 (pending
-       ``plan:cell:idsel_dff_1``), renewed by each later step.
+     - Per-corner figures of the inverter in the IDSEL Run Budget, section 3.1, from step 2, and
+       of the flip-flop in section 3.3, from step 3, scaled to the library in section 5. Each
+       later step renews them.
    * - T2
      - A warm start from the neighbouring slew pair can miss its bracket, since the slews are
        about 12 times apart and a 3 ns clock ramp at slow_cold moves setup by some 100 ps. A
@@ -182,8 +183,9 @@ flip-flop (U1 to U3, section 7).
      - serious
      - A later search starts from its neighbours' answers and widens a bracket that misses.
        Only a coarse bracket that never holds the answer is an error.
-     - A unit case whose answer shifts by 150 ps between neighbours, with the constraint search
-       of step 3 (pending ``plan:cell:idsel_dff_1``).
+     - ``tests/test_search.py``: a warm start that misses by 150 ps either way, a neighbour's
+       answer 1.9 ns off, a whole table whose neighbours lie 150 ps and more apart, and a cell
+       that fails everywhere or never, which is an error.
    * - T3
      - ORFS times only ``LIB_FILES`` unless ``CORNERS`` is set, and the kit's platform gives the
        typical Liberty, so hold would never be repaired at fast_hot. Icarus ignores ``$hold``,
@@ -199,8 +201,10 @@ flip-flop (U1 to U3, section 7).
      - serious
      - ``shift`` and ``race`` sweep the clock slew up to the table's largest at every corner,
        and the race-through case is run at fast_hot.
-     - ``shift`` at every corner with step 3 (pending ``plan:bench:shift``). ``race`` with
-       step 4 (pending ``plan:bench:race``).
+     - ``shift`` at every corner and at clock slews of 0.02, 0.3 and 3.0 ns in ``signoff run``.
+       The same bench runs two flip-flops back to back at each slew, and the second output moved
+       at most 0.0001 VDD at 3 ns at fast and at fast_hot (``make shift``, the IDSEL Run Budget,
+       section 3.4). ``race`` with step 4 (pending ``plan:bench:race``).
    * - T5
      - The committed Liberty was named ``lib/idsel_CORNER.lib`` while the locked specification
        names ``idsel_slow_3p00V_m40C.lib`` and the like, so an install by the first name would
@@ -216,8 +220,11 @@ flip-flop (U1 to U3, section 7).
      - serious
      - Every data input drives its own inverter, in ``idsel_dff_1`` and ``idsel_selff2_1``
        alike, so every input pin drives gates only (the architecture, sections 3.2 and 3.3).
-     - A run with both drivers in step 4 (pending ``plan:cell:idsel_selff2_1``). The study's
-       setup within 2 ps of the Liberty's in step 6 (pending ``plan:study:selff``).
+     - ``tests/test_driver.py``: the extracted ``idsel_dff_1`` at typ, clock slew 0.02 ns, rising
+       setup with D driven by the extracted ``idsel_inv_1`` against a straight ramp of the same
+       20 % to 80 % slew, within 2 ps (81.9 ps against 82.8 ps at a D slew of 96 ps). A run with
+       both drivers in step 4 (pending ``plan:cell:idsel_selff2_1``), and the study's setup
+       within 2 ps of the Liberty's in step 6 (pending ``plan:study:selff``).
    * - U2
      - A planted copy whose slave opens early does not race. At ff, 3.6 V and a 3 ns clock the
        launching Q moves 0.7 to 1.0 ns after the edge, and the second Q moved 3 mV against a
@@ -363,3 +370,67 @@ The following table gives the faults found while the characteriser was built (V1
      - minor
      - A second test requires every gate on the pin to be counted.
      - ``tests/test_crosscheck.py``.
+
+4. Findings in Step 3
+=====================
+
+The following table gives the faults found while the D flip-flop and its characterisation were
+built (W1 to W6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - W1
+     - Two taps in rows that share VDD, set 0.96 or 1.44 µm apart, met strip corner to strip
+       corner across the edge, and their pSD pinched to 0.24 µm under pSD.a (0.31 µm). The
+       flip-flop's width brought this pair into the abutment sample, and tapcell's staggered
+       rows can place it in a block.
+     - serious
+     - Every cell's pSD band reaches 0.16 µm past its top edge in place of the plan's 0.10 µm,
+       so two bands that meet at a corner share 0.32 µm. The tap joins its strips with a
+       full-width pSD bar from 0.03 µm above its N+ tie (pSD.d1) to the band's top.
+     - ``signoff run`` abutment. ``tests/test_template.py`` refuses an overhang of 0.15 µm.
+   * - W2
+     - The pulse width of each clock level was searched storing a 1 only. ``signoff run`` arcs
+       at fast found the cell still failing a low pulse storing a 0 at 109.8 ps, against a table
+       value of 101.2 ps.
+     - serious
+     - Each level is searched storing either value, and the table takes the longer.
+     - ``signoff run`` arcs, pulse width of both levels at five corners.
+   * - W3
+     - The preparation run held every internal node to 10⁻⁴ VDD over its last nanosecond and
+       never settled, since a stack node charged through a transistor below its threshold creeps
+       for microseconds.
+     - minor
+     - Only the output is held to the settling limit. The stack nodes keep the voltage that
+       real edges leave after 4 ns, which is what ``.ic`` then sets.
+     - ``tests/test_sequential.py``, every state stores its output, a stack node stays near
+       its rail, and an unsettled or lost output is an error.
+   * - W4
+     - Eight windows at every load of the clock-to-Q grid cost 112 CPU s a corner on the
+       schematic, 2.3 s a transient, since the 10 ps step and not the activity sets the points.
+     - minor
+     - The windows that move no output run at the first load of each slew only and last the
+       ramp and 1 ns. The same tables took 47 CPU s.
+     - The IDSEL Run Budget, section 3.3.
+   * - W5
+     - Inside the flip-flop, DB and MB cross the clock lines on GatPoly jumpers of about five
+       squares, and M, S and SB pass two or three squares of gate poly. The extraction that
+       signoff makes and the characteriser reads holds capacitance only, so this resistance is
+       in no table.
+     - minor
+     - None. The jumpers are salicided GatPoly in series with transistors of several kOhm, and
+       ``signoff run`` judges the tables on the same netlist.
+     - None.
+   * - W6
+     - The D and CLK pins are 0.29 µm high at their Via1 landings, which keeps V1.c1 with no
+       spare, and each pin has Via1 room on its two listed Metal2 tracks only.
+     - minor
+     - None yet. The router's access is judged when the block is routed.
+     - ``signoff run`` routed with step 5 (pending ``idsel:routed``).

@@ -89,6 +89,12 @@ class CellLayout:
         half = RULES["Cnt.a"] / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
 
+    def poly_contact(self, x, y):
+        """A contact on a GatPoly square that encloses it by Cnt.d on every side."""
+        half = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+        self.rect("GatPoly", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+
     def band(self, layer, left, bottom, right, top):
         try:
             self.bands[layer].insert(_box(left, bottom, right, top))

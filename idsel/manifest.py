@@ -27,7 +27,8 @@ LEF_CLASSES = {
     "fill":       ("CORE SPACER",),
 }
 
-CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "pins", "devices"}
+CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "pins", "devices", "ff"}
+FF_KEYS     = {"clocked_on", "next_state"}
 PIN_KEYS    = {"name", "direction", "use", "function"}
 DEVICE_KEYS = {"name", "type", "w", "l", "fingers"}
 
@@ -56,6 +57,7 @@ class Cell:
     drive:      int
     pins:       tuple = ()
     devices:    dict  = field(default_factory=dict)
+    ff:         dict  = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -192,7 +194,28 @@ def _cell(name, table):
         raise ManifestError(f"{name}: a device is listed twice")
     if outputs and not devices:
         raise ManifestError(f"{name}: a cell with outputs lists its devices")
-    return Cell(name, generator, sites, role, lef_class, drive, pins, devices)
+    return Cell(name, generator, sites, role, lef_class, drive, pins, devices, _ff(name, role, table, pins))
+
+
+def _ff(name, role, table, pins):
+    """The storage of a sequential cell, as Liberty's ff group gives it."""
+    if role != "sequential":
+        if "ff" in table:
+            raise ManifestError(f"{name}: only a sequential cell has an ff table")
+        return {}
+    ff = table.get("ff")
+    if not isinstance(ff, dict):
+        raise ManifestError(f"{name}: a sequential cell needs an ff table")
+    _unknown(f"{name}: ff", ff, FF_KEYS)
+    inputs = {pin.name for pin in pins if pin.use == "signal" and pin.direction == "input"}
+    clock = _need(f"{name}: ff", ff, "clocked_on", str)
+    if clock not in inputs:
+        raise ManifestError(f"{name}: ff clocked_on {clock} is not an input pin")
+    _need(f"{name}: ff", ff, "next_state", str)
+    outputs = [pin for pin in pins if pin.direction == "output"]
+    if any(pin.function not in ("IQ", "IQN") for pin in outputs):
+        raise ManifestError(f"{name}: the outputs of a sequential cell are IQ or IQN")
+    return dict(ff)
 
 
 def load(path=MANIFEST):

@@ -33,7 +33,7 @@ class Template:
     nwell_bottom:        float = 2.25
     nwell_overhang:      float = 0.62
     psd_bottom:          float = 2.25
-    psd_overhang:        float = 0.10
+    psd_overhang:        float = 0.16
     thickox_overhang:    float = 0.62
     gate_length:         float = 0.45
     contact_inset:       float = 0.07
@@ -77,6 +77,11 @@ class Template:
         return (left, top - self.ntie_height, left + self.ntie_width, top)
 
     @property
+    def tap_psd_bar(self):
+        """Full-width pSD of the tap from just above its N+ tie to the band's top."""
+        return (0.0, self.ntie_box[3] + RULES["pSD.d1"], self.tap_width, self.height + self.psd_overhang)
+
+    @property
     def ptie_psd_box(self):
         left = self.ptie_psd_inset
         return (left, self.ptie_psd_bottom,
@@ -113,7 +118,7 @@ def violations(template):
         value = getattr(template, item.name)
         if isinstance(value, float) and not _on_grid(value):
             found.append(("grid", f"{item.name} {value} is off the {GRID} um grid"))
-    for box in ("rail_edges", "ntie_box", "ptie_psd_box", "ptie_box"):
+    for box in ("rail_edges", "ntie_box", "tap_psd_bar", "ptie_psd_box", "ptie_box"):
         if not all(_on_grid(edge) for edge in getattr(template, box)):
             edges = ", ".join(f"{edge:.4f}" for edge in getattr(template, box))
             found.append(("grid", f"{box} ({edges}) is off the {GRID} um grid"))
@@ -136,6 +141,8 @@ def violations(template):
     need("pSD.i1", template.pmos_bottom - template.psd_bottom, RULES["pSD.i1"], "pSD below the PMOS gates")
     need("pSD.i1", template.height + template.psd_overhang - template.pmos_top, RULES["pSD.i1"], "pSD above the PMOS gates")
     need("pSD.j1", template.psd_bottom - template.nmos_top, RULES["pSD.j1"], "pSD to the NMOS gates")
+    need("pSD.a", 2 * template.psd_overhang, RULES["pSD.a"],
+         "pSD of cells mirrored across VDD where their corners meet")
     need("TGO.c", template.thickox_overhang + template.nmos_bottom - RULES["Gat.c"], RULES["TGO.c"],
          "ThickGateOx below the NMOS gate poly")
     need("TGO.c", template.thickox_overhang + template.height - template.pmos_top - RULES["Gat.c"], RULES["TGO.c"],

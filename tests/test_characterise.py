@@ -256,13 +256,17 @@ def test_an_output_that_never_settles_fails(marked):
 # ----------------------------------------------------------------------
 
 def test_two_and_eight_workers_write_the_same_liberty(tmp_path):
+    # a manifest of the inverter and the cells without logic
+    manifest = tmp_path / "library.toml"
+    text = (REPOSITORY / "cells" / "library.toml").read_text()
+    manifest.write_text(text[:text.index("[idsel_dff_1]")])
     written = []
     for workers in (2, 8):
         results = tmp_path / f"results{workers}"
         cost = characterise_cell("idsel_inv_1", "fast_hot", workers, extracted=FIXTURES, results=results,
-                                 runs=tmp_path / f"runs{workers}", specification=SPECIFICATION)
+                                 runs=tmp_path / f"runs{workers}", specification=SPECIFICATION, manifest=manifest)
         assert cost["transients"] == 49 and cost["workers"] == workers
-        written.append(write_liberty("fast_hot", results, tmp_path / f"lib{workers}", SPECIFICATION))
+        written.append(write_liberty("fast_hot", results, tmp_path / f"lib{workers}", SPECIFICATION, manifest))
     assert filecmp.cmp(written[0], written[1], shallow=False)
 
 

@@ -5,8 +5,14 @@
 import klayout.db as db
 import pytest
 
+from conftest import LIBRARY
 from idsel.devices import Device, generate
-from idsel.layout import CellLayout, LayoutError
+from idsel.kit import RULES
+from idsel.layout import LAYERS, CellLayout, LayoutError
+from idsel.template import METAL2_PITCH
+
+METAL2 = (10, 0)
+VIA1   = (19, 0)
 
 
 def device_gds(path, layers):
@@ -70,3 +76,41 @@ def test_failed_write_leaves_the_old_gds(tmp_path, monkeypatch):
         cell.write(target)
     assert target.read_bytes() == b"older"
     assert [path.name for path in tmp_path.iterdir()] == ["idsel_fill_1.gds"]
+
+
+# ----------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------
+
+def flip_flop(built):
+    layout = db.Layout()
+    layout.read(str(built / "build" / "gds" / "idsel_dff_1.gds"))
+    return layout, layout.top_cells()[0]
+
+
+def test_flip_flop_draws_no_metal2_or_via(built):
+    layout, top = flip_flop(built)
+    drawn = {(layout.get_info(index).layer, layout.get_info(index).datatype)
+             for index in layout.layer_indexes() if not top.shapes(index).is_empty()}
+    assert METAL2 not in drawn and VIA1 not in drawn
+    assert drawn <= set(LAYERS.values())
+
+
+@pytest.mark.parametrize("pin", ["D", "CLK", "Q"])
+def test_flip_flop_pin_takes_a_via_on_two_metal2_tracks(built, pin):
+    layout, top = flip_flop(built)
+    (label,) = [shape.text for shape in top.shapes(layout.find_layer(*LAYERS["Metal1.text"])).each()
+                if shape.is_text() and shape.text.string == pin]
+    pins = db.Region(top.shapes(layout.find_layer(*LAYERS["Metal1.pin"]))).merged()
+    (shape,) = [polygon for polygon in pins.each() if polygon.inside(label.trans.disp.to_p())]
+
+    # Shrink the pin by one database unit less than the half landing, so
+    # that a landing which fits exactly still leaves a sliver.
+    half = round((RULES["V1.a"] / 2 + RULES["V1.c1"]) * 1000)
+    core = db.Region(shape).sized(1 - half)
+    pitch = round(METAL2_PITCH * 1000)
+    width = LIBRARY["idsel_dff_1"].sites * pitch
+    tracks = [x for x in range(pitch, width, pitch)
+              if not (core & db.Region(db.Box(x - 1, -width, x + 1, width))).is_empty()]
+    assert len(tracks) >= 2, tracks
+    assert label.x in tracks

@@ -31,13 +31,16 @@ def configuration():
 # ----------------------------------------------------------------------
 
 def test_committed_manifest():
-    assert list(LIBRARY) == ["idsel_inv_1", "idsel_tap_1", "idsel_fill_1", "idsel_fill_2"]
+    assert list(LIBRARY) == ["idsel_inv_1", "idsel_tap_1", "idsel_fill_1", "idsel_fill_2", "idsel_dff_1"]
     inverter = LIBRARY["idsel_inv_1"]
     assert (inverter.sites, inverter.role, inverter.lef_class, inverter.drive) == (3, "logic", "CORE", 1)
     assert [(pin.name, pin.direction, pin.use) for pin in inverter.pins] == [
         ("A", "input", "signal"), ("Y", "output", "signal"), ("VDD", "inout", "power"), ("VSS", "inout", "ground")]
     assert inverter.pin("Y").function == "!A"
     assert LIBRARY["idsel_fill_2"].sites == 2
+    flip_flop = LIBRARY["idsel_dff_1"]
+    assert (flip_flop.role, flip_flop.ff) == ("sequential", {"clocked_on": "CLK", "next_state": "D"})
+    assert flip_flop.pin("Q").function == "IQ"
 
 
 BROKEN = [
@@ -109,7 +112,7 @@ def test_missing_manifest(tmp_path):
 
 def test_command_lists_the_cells(capsys):
     assert main(["cells", "--manifest", str(REPOSITORY / "cells" / "library.toml")]) == 0
-    assert capsys.readouterr().out == "idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2\n"
+    assert capsys.readouterr().out == "idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2 idsel_dff_1\n"
 
 
 def test_command_fails_on_a_broken_manifest(tmp_path, capsys):

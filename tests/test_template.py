@@ -46,6 +46,7 @@ PAST = [
     past("pSD.i1", 0.395, "pSD below the PMOS gates",                       psd_bottom=2.475),
     past("pSD.i1", 0.395, "pSD above the PMOS gates",                       psd_overhang=0.005),
     past("pSD.j1", 0.395, "pSD to the NMOS gates",                          psd_bottom=2.025),
+    past("pSD.a",  0.300, "pSD of cells mirrored across VDD where their corners meet", psd_overhang=0.150),
     past("TGO.c",  0.335, "ThickGateOx below the NMOS gate poly",           thickox_overhang=0.125, pmos_top=4.645),
     past("TGO.c",  0.335, "ThickGateOx above the PMOS gate poly",           thickox_overhang=0.125, nmos_bottom=0.395),
     past("Gat.a3", 0.445, "gate length",                                    gate_length=0.445),

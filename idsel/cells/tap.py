@@ -18,6 +18,11 @@ def draw(cell, run_folder):
     strip_top = template.height + template.psd_overhang
     layout.band("pSD", 0, template.psd_bottom, template.psd_strip, strip_top)
     layout.band("pSD", layout.width - template.psd_strip, template.psd_bottom, layout.width, strip_top)
+
+    # Join the strips across the top edge. Two taps in rows that share VDD,
+    # set a few sites apart, would otherwise meet strip corner to strip
+    # corner in a neck under pSD.a.
+    layout.band("pSD", *template.tap_psd_bar)
     layout.rails()
 
     # N+ tie to VDD, two contacts

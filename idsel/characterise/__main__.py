@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from idsel.characterise import combinational, corners, liberty
+from idsel.characterise import combinational, corners, liberty, sequential
 from idsel.characterise.combinational import CharacteriseError, Context
 from idsel.characterise.corners import CornerError
 from idsel.characterise.liberty import LibertyError
@@ -23,7 +23,7 @@ RESULTS   = Path("build") / "characterise"
 RUNS      = Path("build") / "run" / "characterise"
 STEP_PS   = 10.0
 
-CHARACTERISED = ("logic", "buffer", "tie")
+CHARACTERISED = ("logic", "buffer", "tie", "sequential")
 
 
 def _cell(library, name):
@@ -52,7 +52,13 @@ def characterise_cell(name, corner_name, workers=None, step_ps=STEP_PS, extracte
     corner, = corners.pick(corners.load(specification), [corner_name])
     netlist = _netlist(cell, extracted)
     runner = Runner(Path(runs) / corner.name / cell.name, workers)
-    figures = combinational.characterise(Context(cell, corner, netlist, step_ps * 1e-12), runner)
+    context = Context(cell, corner, netlist, step_ps * 1e-12)
+    if cell.role == "sequential":
+        figures = sequential.characterise(context, runner)
+        phases = figures.pop("cost")
+    else:
+        figures = combinational.characterise(context, runner)
+        phases = {}
 
     folder = Path(results) / corner.name
     with replacing(folder / f"{cell.name}.json") as partial:
@@ -60,7 +66,7 @@ def characterise_cell(name, corner_name, workers=None, step_ps=STEP_PS, extracte
                                              **figures}, indent=1) + "\n")
     cost = {"processes": runner.processes, "transients": runner.transients,
             "cpu_seconds": round(runner.cpu_seconds, 3), "wall_seconds": round(runner.wall_seconds, 3),
-            "workers": runner.workers}
+            "workers": runner.workers, **({"phases": phases} if phases else {})}
     with replacing(folder / f"{cell.name}.cost.json") as partial:
         Path(partial).write_text(json.dumps(cost, indent=1) + "\n")
     return cost

@@ -23,6 +23,7 @@ class Corner:
     vdd:         float
     temperature: float
     liberty:     Path
+    header:      Path = None
 
     @property
     def library(self):

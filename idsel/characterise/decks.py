@@ -41,11 +41,16 @@ def node(pin):
 
 
 def header(title, netlist, corner):
+    """Models, netlist and supply; a corner that brings a header of its own models includes that."""
+    if corner.header is not None:
+        models = [f".include {Path(corner.header).resolve()}"]
+    else:
+        models = [f".lib {kit_file(MODELS)} mos_{corner.process}", f".temp {corner.temperature:g}"]
     return "\n".join([
         f"* {title}",
-        f".lib {kit_file(MODELS)} mos_{corner.process}",
+        models[0],
         f".include {Path(netlist).resolve()}",
-        f".temp {corner.temperature:g}",
+        *models[1:],
         "",
         f"Vvdd VDD 0 {corner.vdd:g}",
         "",

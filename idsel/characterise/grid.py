@@ -8,6 +8,9 @@ SLEWS = (0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0)
 # output loads of a drive-1 cell, in pF
 LOADS = (0.001, 0.0025, 0.006, 0.015, 0.04, 0.1, 0.25)
 
+# data and clock slews of the setup and hold tables, in ns, a subset of SLEWS
+CONSTRAINT_SLEWS = (0.02, 0.3, 3.0)
+
 DELAY_THRESHOLD = 0.5
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8

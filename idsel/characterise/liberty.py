@@ -2,7 +2,7 @@
 # liberty.py  Liberty text of one corner
 # ----------------------------------------------------------------------
 
-from idsel.characterise.grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, SLEWS, loads
+from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, SLEWS, loads
 from idsel.template import TEMPLATE
 
 GENERATOR = "python -m idsel.characterise liberty"
@@ -20,18 +20,31 @@ def _index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def _table(kind, template, values, drive, indent):
+def _table(kind, template, values, drive, indent, first=SLEWS, second=None):
     pad = " " * indent
-    if len(values) != len(SLEWS) or any(len(row) != len(loads(drive)) for row in values):
-        raise LibertyError(f"a {kind} table is not {len(SLEWS)} by {len(loads(drive))}")
+    second = loads(drive) if second is None else second
+    if len(values) != len(first) or any(len(row) != len(second) for row in values):
+        raise LibertyError(f"a {kind} table is not {len(first)} by {len(second)}")
     rows = [f'{pad}    "' + ", ".join(number(value) for value in row) + '"' for row in values]
     return [
         f"{pad}{kind} ({template}) {{",
-        f"{pad}  index_1 ({_index(SLEWS)});",
-        f"{pad}  index_2 ({_index(loads(drive))});",
+        f"{pad}  index_1 ({_index(first)});",
+        f"{pad}  index_2 ({_index(second)});",
         f"{pad}  values ( \\",
         ", \\\n".join(rows) + " \\",
         f"{pad}  );",
+        f"{pad}}}",
+    ]
+
+
+def _row(kind, template, values, index, indent):
+    pad = " " * indent
+    if len(values) != len(index):
+        raise LibertyError(f"a {kind} table does not have {len(index)} values")
+    return [
+        f"{pad}{kind} ({template}) {{",
+        f"{pad}  index_1 ({_index(index)});",
+        f'{pad}  values ("' + ", ".join(number(value) for value in values) + '");',
         f"{pad}}}",
     ]
 
@@ -90,6 +103,20 @@ def header(corner):
         f"    index_1 ({_index(SLEWS)});",
         f"    index_2 ({_index(loads(1))});",
         "  }",
+        "  power_lut_template (passive_energy_7) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({_index(SLEWS)});",
+        "  }",
+        "  lu_table_template (constraint_3x3) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_index(CONSTRAINT_SLEWS)});",
+        f"    index_2 ({_index(CONSTRAINT_SLEWS)});",
+        "  }",
+        "  lu_table_template (pulse_3) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({_index(CONSTRAINT_SLEWS)});",
+        "  }",
     ]
 
 
@@ -105,7 +132,7 @@ def physical_cell(cell):
     return lines + ["  }"]
 
 
-def logic_cell(cell, figures):
+def _leakage(cell, figures):
     leakage = figures["leakage"]
     if not leakage:
         raise LibertyError(f"{cell.name}: no leakage state")
@@ -114,56 +141,111 @@ def logic_cell(cell, figures):
     for entry in leakage:
         lines += ["    leakage_power () {", f"      value : {number(entry['power'])};",
                   f'      when : "{entry["when"]}";', "    }"]
+    return lines
 
+
+def _input(cell, pin, figures, attributes=()):
+    measured = figures["pins"].get(pin.name)
+    if measured is None:
+        raise LibertyError(f"{cell.name}: no capacitance of pin {pin.name}")
+    rise, fall = measured["rise_capacitance"], measured["fall_capacitance"]
+    return [
+        f"    pin ({pin.name}) {{",
+        *attributes,
+        '      direction : "input";',
+        f"      capacitance : {number((rise + fall) / 2)};",
+        f"      rise_capacitance : {number(rise)};",
+        "      rise_capacitance_range ("
+        + ", ".join(number(value) for value in measured["rise_capacitance_range"]) + ");",
+        f"      fall_capacitance : {number(fall)};",
+        "      fall_capacitance_range ("
+        + ", ".join(number(value) for value in measured["fall_capacitance_range"]) + ");",
+        f"      max_transition : {number(SLEWS[-1])};",
+    ]
+
+
+def _output(cell, pin, figures):
+    arcs = [arc for arc in figures["arcs"] if arc["output"] == pin.name]
+    if not arcs:
+        raise LibertyError(f"{cell.name}: no arc to output {pin.name}")
+    lines = [
+        f"    pin ({pin.name}) {{",
+        '      direction : "output";',
+        f'      function : "{pin.function}";',
+        f"      max_capacitance : {number(loads(cell.drive)[-1])};",
+    ]
+    for arc in arcs:
+        lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                  f"        timing_sense : {arc['sense']};",
+                  f"        timing_type : {arc.get('type', 'combinational')};"]
+        if arc["when"]:
+            lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if kind not in arc:
+                raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
+            lines += _table(kind, "delay_7x7", arc[kind], cell.drive, 8)
+        lines.append("      }")
+    for arc in arcs:
+        lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+        if arc["when"]:
+            lines.append(f'        when : "{arc["when"]}";')
+        for kind in ("rise_power", "fall_power"):
+            if kind not in arc:
+                raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
+            lines += _table(kind, "energy_7x7", arc[kind], cell.drive, 8)
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def sequential_cell(cell, figures):
+    lines = _leakage(cell, figures)
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.ff["clocked_on"]}";',
+              f'      next_state : "{cell.ff["next_state"]}";', "    }"]
+    for pin in cell.signal_pins:
+        if pin.direction == "output":
+            lines += _output(cell, pin, figures)
+            continue
+        clock = pin.name == cell.ff["clocked_on"]
+        lines += _input(cell, pin, figures, ["      clock : true;"] if clock else ['      nextstate_type : "data";'])
+        if clock:
+            pulse = figures.get("pulse", {})
+            if set(pulse) != {"high", "low"}:
+                raise LibertyError(f"{cell.name}: no pulse width of both clock levels")
+            lines += ["      timing () {", f'        related_pin : "{pin.name}";',
+                      "        timing_type : min_pulse_width;"]
+            lines += _row("rise_constraint", "pulse_3", pulse["high"], CONSTRAINT_SLEWS, 8)
+            lines += _row("fall_constraint", "pulse_3", pulse["low"], CONSTRAINT_SLEWS, 8)
+            lines.append("      }")
+        else:
+            constraints = [entry for entry in figures["constraints"] if entry["pin"] == pin.name]
+            kinds = sorted(entry["type"] for entry in constraints)
+            if kinds != ["hold_rising", "setup_rising"]:
+                raise LibertyError(f"{cell.name}: pin {pin.name} has constraints {', '.join(kinds) or 'none'}, "
+                                   f"not setup and hold")
+            for entry in sorted(constraints, key=lambda entry: entry["type"]):
+                lines += ["      timing () {", f'        related_pin : "{entry["related_pin"]}";',
+                          f"        timing_type : {entry['type']};"]
+                for kind in ("rise_constraint", "fall_constraint"):
+                    lines += _table(kind, "constraint_3x3", entry[kind], cell.drive, 8,
+                                    CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+                lines.append("      }")
+        power = figures.get("pin_power", {}).get(pin.name)
+        if power is None:
+            raise LibertyError(f"{cell.name}: no internal power of pin {pin.name}")
+        lines.append("      internal_power () {")
+        for kind in ("rise_power", "fall_power"):
+            lines += _row(kind, "passive_energy_7", power[kind], SLEWS, 8)
+        lines += ["      }", "    }"]
+    return lines + ["  }"]
+
+
+def logic_cell(cell, figures):
+    lines = _leakage(cell, figures)
     for pin in cell.signal_pins:
         if pin.direction == "input":
-            measured = figures["pins"].get(pin.name)
-            if measured is None:
-                raise LibertyError(f"{cell.name}: no capacitance of pin {pin.name}")
-            rise, fall = measured["rise_capacitance"], measured["fall_capacitance"]
-            lines += [
-                f"    pin ({pin.name}) {{",
-                '      direction : "input";',
-                f"      capacitance : {number((rise + fall) / 2)};",
-                f"      rise_capacitance : {number(rise)};",
-                "      rise_capacitance_range ("
-                + ", ".join(number(value) for value in measured["rise_capacitance_range"]) + ");",
-                f"      fall_capacitance : {number(fall)};",
-                "      fall_capacitance_range ("
-                + ", ".join(number(value) for value in measured["fall_capacitance_range"]) + ");",
-                f"      max_transition : {number(SLEWS[-1])};",
-                "    }",
-            ]
-            continue
-        arcs = [arc for arc in figures["arcs"] if arc["output"] == pin.name]
-        if not arcs:
-            raise LibertyError(f"{cell.name}: no arc to output {pin.name}")
-        lines += [
-            f"    pin ({pin.name}) {{",
-            '      direction : "output";',
-            f'      function : "{pin.function}";',
-            f"      max_capacitance : {number(loads(cell.drive)[-1])};",
-        ]
-        for arc in arcs:
-            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            if arc["when"]:
-                lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                if kind not in arc:
-                    raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
-                lines += _table(kind, "delay_7x7", arc[kind], cell.drive, 8)
-            lines.append("      }")
-        for arc in arcs:
-            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            if arc["when"]:
-                lines.append(f'        when : "{arc["when"]}";')
-            for kind in ("rise_power", "fall_power"):
-                if kind not in arc:
-                    raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
-                lines += _table(kind, "energy_7x7", arc[kind], cell.drive, 8)
-            lines.append("      }")
-        lines.append("    }")
+            lines += _input(cell, pin, figures) + ["    }"]
+        else:
+            lines += _output(cell, pin, figures)
     return lines + ["  }"]
 
 
@@ -175,6 +257,8 @@ def library(corner, cells, figures):
             lines += physical_cell(cell)
         elif cell.name not in figures:
             raise LibertyError(f"{cell.name} is not characterised at {corner.name}")
+        elif cell.role == "sequential":
+            lines += sequential_cell(cell, figures[cell.name])
         else:
             lines += logic_cell(cell, figures[cell.name])
     return "\n".join(lines + ["}"]) + "\n"

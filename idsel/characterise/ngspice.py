@@ -77,3 +77,77 @@ def run(deck, folder, expected, ngspice="ngspice"):
         return results(output, expected)
     except SimulationError as error:
         raise SimulationError(f"{error} in {folder}") from None
+
+
+# ----------------------------------------------------------------------
+# Interactive session
+# ----------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, with its circuit loaded once, fed run after run."""
+
+    def __init__(self, deck, folder, ngspice="ngspice"):
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        shutil.copy(kit_file(SPICEINIT), self.folder / ".spiceinit")
+        (self.folder / "deck.sp").write_text(deck)
+        self.transients = 0
+        self.log = (self.folder / "ngspice.out").open("w")
+        self.marks = 0
+        environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", "deck.sp"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise SimulationError(f"ngspice is not installed ({ngspice} not found)") from None
+        self.command(["set num_threads=1"], ())
+
+    def command(self, lines, expected):
+        """Send lines, read up to a mark echoed after them, and give the expected figures."""
+        self.marks += 1
+        mark = f"idsel_mark_{self.marks}"
+        self.transients += sum(1 for line in lines if line.startswith("tran "))
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice stopped in {self.folder}") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                raise SimulationError(f"ngspice stopped before {mark} in {self.folder}")
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        try:
+            return results(text, expected)
+        except SimulationError as error:
+            raise SimulationError(f"{error} in {self.folder}") from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.stdin.close()
+            self.process.stdout.read()
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+        return False

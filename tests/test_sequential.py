@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------
+# test_sequential.py  Flip-flop runs, stored states and bad input
+# ----------------------------------------------------------------------
+
+import dataclasses
+
+import pytest
+
+from conftest import LIBRARY, REPOSITORY
+from idsel.characterise import corners, ngspice, sequential
+from idsel.characterise.combinational import CharacteriseError, Context, Group
+from idsel.characterise.grid import CONSTRAINT_SLEWS
+from idsel.characterise.liberty import LibertyError, sequential_cell
+from idsel.characterise.ngspice import Session, SimulationError
+from idsel.characterise.run import Runner
+from idsel.manifest import ManifestError, load
+
+PS        = 1e-12
+CELL      = LIBRARY["idsel_dff_1"]
+FLOP      = sequential.flop(CELL)
+CORNERS   = corners.load(REPOSITORY / "signoff" / "idsel.limits.toml")
+
+# The extracted netlist exists only after make extract, which runs after
+# the unit tests, so these runs use the schematic's transistors.
+SCHEMATIC = REPOSITORY / "cells" / "idsel_dff_1.spice"
+
+
+def context(corner="typ"):
+    return Context(CELL, CORNERS[corner], SCHEMATIC, 10 * PS)
+
+
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("prepared")
+    runner = Runner(folder, 1)
+    return sequential.prepare(context(), FLOP, runner)
+
+
+# ----------------------------------------------------------------------
+# Manifest
+# ----------------------------------------------------------------------
+
+MANIFEST = (REPOSITORY / "cells" / "library.toml").read_text()
+
+
+@pytest.mark.parametrize("edit, fault", [
+    pytest.param(lambda text: text.replace('ff        = { clocked_on = "CLK", next_state = "D" }\n', ""),
+                 "a sequential cell needs an ff table", id="no ff"),
+    pytest.param(lambda text: text.replace('clocked_on = "CLK"', 'clocked_on = "Q"'),
+                 "clocked_on Q is not an input pin", id="clock is an output"),
+    pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "D", clear = "R" }'),
+                 "ff: unknown key clear", id="unknown key"),
+    pytest.param(lambda text: text.replace('function = "IQ"', 'function = "D"'),
+                 "the outputs of a sequential cell are IQ or IQN", id="output not stored"),
+    pytest.param(lambda text: text.replace('role      = "logic"\nlef_class = "CORE"\ndrive     = 1\n',
+                                           'role      = "logic"\nlef_class = "CORE"\ndrive     = 1\n'
+                                           'ff        = { clocked_on = "A", next_state = "A" }\n', 1),
+                 "only a sequential cell has an ff table", id="ff on logic"),
+])
+def test_a_broken_ff_table_is_refused(tmp_path, edit, fault):
+    path = tmp_path / "library.toml"
+    path.write_text(edit(MANIFEST))
+    with pytest.raises(ManifestError, match=fault):
+        load(path)
+
+
+def test_a_flip_flop_with_a_data_function_is_not_characterised_yet():
+    cell = dataclasses.replace(CELL, ff={"clocked_on": "CLK", "next_state": "!D"})
+    with pytest.raises(CharacteriseError, match="next_state !D is not one input pin"):
+        sequential.flop(cell)
+
+
+# ----------------------------------------------------------------------
+# Stored states
+# ----------------------------------------------------------------------
+
+def test_every_state_stores_its_output(prepared):
+    nodes, states = prepared
+    assert {"M", "MB", "S", "SB", "MFN", "MFP", "SFN", "SFP"} <= set(nodes)
+    assert len(states) == 8
+    vdd = CORNERS["typ"].vdd
+    for (clock, data, output), values in states.items():
+        assert values["Q"] == pytest.approx(vdd * output, abs=1e-3)
+        assert values["S"] == pytest.approx(vdd * output, abs=1e-3)
+        assert values["CKB"] == pytest.approx(vdd * (1 - clock), abs=1e-3)
+
+
+def test_the_stack_node_of_an_open_feedback_follows_the_real_edges(prepared):
+    _, states = prepared
+
+    # With the clock low the slave's NMOS stack is on and its PMOS stack is
+    # off; after Q fell the PMOS stack node was left low by the edges, not
+    # at the DC solution's middle voltage.
+    assert states[(0, 0, 0)]["SFP"] < 1.0
+
+
+def fake_preparation(output, moving):
+    def run(groups):
+        group, = groups
+        found = {}
+        for name in group.expected:
+            state = name.split("_")[0]
+            level = 3.3 * int(state[-1]) if name.split("_")[1] == "n0" else 1.0
+            if output is not None and name.split("_")[1] == "n0":
+                level = output
+            if moving and name.endswith("_before"):
+                level += 0.01
+            found[name] = level
+        return {group.key: found}
+    return run
+
+
+@pytest.mark.parametrize("output, moving, fault", [
+    pytest.param(1.65, False, "Q is 1.650 V in state c1d0q0, not 0 V", id="output lost"),
+    pytest.param(None, True, "the preparation run never settles \\(Q in state c1d0q0", id="never settles"),
+])
+def test_a_preparation_that_fails_is_an_error(output, moving, fault):
+    with pytest.raises(CharacteriseError, match=fault):
+        sequential.prepare(context(), FLOP, fake_preparation(output, moving))
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def test_a_missing_clock_edge_in_the_output_fails(prepared, tmp_path):
+    nodes, states = prepared
+    deck = sequential.clock_deck(context(), FLOP, nodes, states, 0.05, [(0.006, 0.6e-9)])
+    lines = deck.splitlines()
+    clock = next(index for index, line in enumerate(lines) if line.startswith("alter @VCLK[pwl]"))
+    lines[clock] = "alter @VCLK[pwl] = [ 0 0 1 0 ]"
+    with pytest.raises(SimulationError, match="failed|no value"):
+        ngspice.run("\n".join(lines) + "\n", tmp_path / "run", sequential.clock_names(1))
+
+
+def test_a_session_reports_an_ngspice_error(tmp_path):
+    deck = "* test\nV1 a 0 1\nR1 a 0 1k\n.end\n"
+    with Session(deck, tmp_path / "session") as session:
+        assert session.command(["op", 'echo "result current = $&i(V1)"'], ("current",)) == {"current": -1e-3}
+        with pytest.raises(SimulationError, match="ngspice error|no value"):
+            session.command(["meas tran nothing find v(b) at=1n", 'echo "result nothing = $&nothing"'],
+                            ("nothing",))
+
+
+def test_a_session_whose_ngspice_stops_fails(tmp_path):
+    deck = "* test\nV1 a 0 1\nR1 a 0 1k\n.end\n"
+    with Session(deck, tmp_path / "session") as session:
+        with pytest.raises(SimulationError, match="ngspice stopped"):
+            session.command(["quit"], ())
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(SimulationError, match="ngspice is not installed"):
+        Session("* test\n.end\n", tmp_path / "session", ngspice="nokit_ngspice")
+
+
+def test_constraints_are_the_same_for_any_number_of_workers(prepared, tmp_path, monkeypatch):
+    monkeypatch.setattr(sequential, "CONSTRAINT_SLEWS", CONSTRAINT_SLEWS[:2])
+    nodes, states = prepared
+    refs = {slew: sequential.reference(context(), FLOP, nodes, states, slew, tmp_path / f"reference{slew}")
+            for slew in CONSTRAINT_SLEWS[:2]}
+    answers = []
+    for workers in (1, 2):
+        jobs = [sequential.Job(f"{kind}_{edge}",
+                               sequential.search_deck(context(), FLOP, nodes, states,
+                                                      sequential.TABLES[(kind, edge)]["start"], kind),
+                               sequential.constraint_work(context(), FLOP, kind, edge, refs))
+                for kind, edge in (("setup", "rise"), ("hold", "fall"))]
+        answers.append(Runner(tmp_path / f"workers{workers}", workers).sessions(jobs))
+    assert answers[0] == answers[1]
+    assert answers[0]["setup_rise"]["values"][0][0] > answers[0]["hold_fall"]["values"][0][0]
+
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+def figures():
+    table = [[0.1] * 7 for _ in range(7)]
+    constraint = [[0.05] * 3 for _ in range(3)]
+    pins = {"rise_capacitance": 0.005, "fall_capacitance": 0.005, "rise_capacitance_range": [0.004, 0.006],
+            "fall_capacitance_range": [0.004, 0.006]}
+    return {
+        "leakage": [{"when": "!CLK&!D&!Q", "power": 5.0}],
+        "arcs": [{"output": "Q", "pin": "CLK", "sense": "non_unate", "type": "rising_edge", "when": "",
+                  **{kind: table for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                              "rise_power", "fall_power")}}],
+        "constraints": [{"pin": "D", "related_pin": "CLK", "type": f"{kind}_rising",
+                         "rise_constraint": constraint, "fall_constraint": constraint}
+                        for kind in ("setup", "hold")],
+        "pulse": {"high": [0.2] * 3, "low": [0.1] * 3},
+        "pins": {"D": pins, "CLK": pins},
+        "pin_power": {pin: {"rise_power": [0.06] * 7, "fall_power": [0.1] * 7} for pin in ("D", "CLK")},
+    }
+
+
+def test_the_liberty_of_a_flip_flop_names_its_storage():
+    text = "\n".join(sequential_cell(CELL, figures()))
+    for line in ('clocked_on : "CLK";', 'next_state : "D";', "clock : true;", "timing_type : setup_rising;",
+                 "timing_type : hold_rising;", "timing_type : min_pulse_width;", "timing_type : rising_edge;",
+                 "timing_sense : non_unate;", 'function : "IQ";'):
+        assert line in text
+
+
+@pytest.mark.parametrize("edit, fault", [
+    pytest.param(lambda found: found.pop("pulse"), "no pulse width of both clock levels", id="no pulse"),
+    pytest.param(lambda found: found["constraints"].pop(), "constraints setup_rising, not setup and hold",
+                 id="no hold"),
+    pytest.param(lambda found: found["pin_power"].pop("D"), "no internal power of pin D", id="no pin power"),
+    pytest.param(lambda found: found["constraints"][0].update(rise_constraint=[[0.1] * 3] * 2),
+                 "rise_constraint table is not 3 by 3", id="short table"),
+])
+def test_a_flip_flop_missing_a_figure_fails(edit, fault):
+    found = figures()
+    edit(found)
+    with pytest.raises(LibertyError, match=fault):
+        sequential_cell(CELL, found)

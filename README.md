@@ -53,6 +53,7 @@ The make targets are given in the following table. `make check` is the test comm
 | `make check` | runs the unit tests, the layout and LEF build, the extraction, the characterisation and the sign-off, and prints the time of each step |
 | `make pending` | prints the rows of `signoff/pending` |
 | `make threshold` | prints the extracted inverter's switching threshold at every corner against the window of the `vm` row, outside CI |
+| `make shift` | prints clock-to-Q less hold of `idsel_dff_1` driving `idsel_dff_1` at every corner and clock slew, with the least against the limit of the `shift` row, outside CI |
 | `make study-timestep` | characterises the inverter at 10 ps and 1 ps maximum step and prints the greatest differences, outside CI |
 | `make probe-cold` | simulates the extracted inverter at ss and 3.00 V, hot against cold, outside CI |
 | `make clean` | removes what the build wrote, but keeps `build/venv` |
