@@ -34,3 +34,20 @@ def read_toml(path, error, missing):
         raise error(f"{missing} {path}") from None
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as problem:
         raise error(f"cannot read {path}: {problem}") from None
+
+
+def spec_row(path, name, figure, error):
+    """The one [[spec]] row of a sign-off configuration with this name, which must judge figure."""
+    path = Path(path)
+    configuration = read_toml(path, error, "no configuration")
+    rows = [row for row in configuration.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+    if not rows:
+        raise error(f"{path} has no [[spec]] row named {name}")
+    if len(rows) > 1:
+        raise error(f"{path} has {len(rows)} [[spec]] rows named {name}")
+    row, = rows
+
+    # A limit of another figure or unit would judge this one wrongly.
+    if row.get("figure") != figure:
+        raise error(f"{path}: [[spec]] {name} judges {row.get('figure')!r}, not {figure}")
+    return row

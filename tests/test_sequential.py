@@ -8,7 +8,7 @@ import pytest
 
 from conftest import LIBRARY, REPOSITORY
 from idsel.characterise import corners, ngspice, sequential
-from idsel.characterise.combinational import CharacteriseError, Context, Group
+from idsel.characterise.combinational import CharacteriseError, Context
 from idsel.characterise.grid import CONSTRAINT_SLEWS
 from idsel.characterise.liberty import LibertyError, sequential_cell
 from idsel.characterise.ngspice import Session, SimulationError

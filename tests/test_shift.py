@@ -33,7 +33,7 @@ def test_the_limit_just_past_its_end(value, verdict):
 @pytest.mark.parametrize("case, fault", [
     pytest.param("shift_other_figure.toml", "judges 'shift.hold_ps'", id="other figure"),
     pytest.param("shift_without_min.toml", "min = None is not a number", id="no min"),
-    pytest.param("vm_window.toml", "0 \\[\\[spec\\]\\] rows named shift", id="no row"),
+    pytest.param("vm_window.toml", "has no \\[\\[spec\\]\\] row named shift", id="no row"),
     pytest.param("no_such_file.toml", "no configuration", id="missing"),
 ])
 def test_a_broken_row_fails(case, fault):

@@ -12,7 +12,7 @@ from idsel.characterise.combinational import CharacteriseError, Context
 from idsel.characterise.corners import Corner, CornerError
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, ramp
 from idsel.characterise.ngspice import Session, SimulationError, run
-from idsel.files import read_toml
+from idsel.files import spec_row
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
 from idsel.netlist import NetlistError, subcircuit_with_ports
@@ -49,13 +49,7 @@ class ShiftError(ValueError):
 def limit(path=CONFIGURATION):
     """The least shift in ps that the configuration's shift row allows."""
     path = Path(path)
-    configuration = read_toml(path, ShiftError, "no configuration")
-    rows = [row for row in configuration.get("spec", []) if isinstance(row, dict) and row.get("name") == ROW]
-    if len(rows) != 1:
-        raise ShiftError(f"{path} has {len(rows)} [[spec]] rows named {ROW}, not one")
-    row, = rows
-    if row.get("figure") != FIGURE:
-        raise ShiftError(f"{path}: [[spec]] {ROW} judges {row.get('figure')!r}, not {FIGURE}")
+    row = spec_row(path, ROW, FIGURE, ShiftError)
     value = row.get("min")
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ShiftError(f"{path}: [[spec]] {ROW} min = {value!r} is not a number")

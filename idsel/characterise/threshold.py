@@ -10,7 +10,7 @@ from idsel.characterise import corners, decks, ngspice
 from idsel.characterise.corners import CornerError
 from idsel.characterise.function import Function, FunctionError
 from idsel.characterise.ngspice import SimulationError
-from idsel.files import read_toml
+from idsel.files import spec_row
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
 from idsel.netlist import NetlistError, subcircuit_with_ports
@@ -29,18 +29,7 @@ class ThresholdError(ValueError):
 def window(path=CONFIGURATION):
     """The lowest and highest threshold, as shares of VDD, of the configuration's vm row."""
     path = Path(path)
-    configuration = read_toml(path, ThresholdError, "no configuration")
-
-    rows = [row for row in configuration.get("spec", []) if isinstance(row, dict) and row.get("name") == ROW]
-    if not rows:
-        raise ThresholdError(f"{path} has no [[spec]] row named {ROW}")
-    if len(rows) > 1:
-        raise ThresholdError(f"{path} has {len(rows)} [[spec]] rows named {ROW}")
-    row, = rows
-
-    # A window in volts or of another figure would judge the ratio wrongly.
-    if row.get("figure") != FIGURE:
-        raise ThresholdError(f"{path}: [[spec]] {ROW} judges {row.get('figure')!r}, not {FIGURE}")
+    row = spec_row(path, ROW, FIGURE, ThresholdError)
     limits = []
     for key in ("min", "max"):
         if key not in row:
