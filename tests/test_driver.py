@@ -82,13 +82,9 @@ def test_setup_through_idsel_inv_1_matches_a_straight_ramp(tmp_path):
     driven, slew = setup_through_the_driver(context, nodes, states, reference, tmp_path / "driven")
 
     # VD is the source that margin_run alters, so the straight ramp goes on D itself.
-    table = sequential.TABLES[("setup", "rise")]
     deck = sequential.search_deck(context, FLOP, nodes, states, START, "setup with a ramp")
     with Session(deck, tmp_path / "ramp") as session:
-        def measure(x):
-            clock_points, data_points, at, end = sequential.constraint_point(
-                context, FLOP, "setup", table, slew * 1e9, CLOCK_SLEW, reference, x)
-            return sequential.margin_run(session, context, FLOP, clock_points, data_points, at, end, True)
-
+        measure = sequential.constraint_measure(session, context, FLOP, "setup", "rise", slew * 1e9, CLOCK_SLEW,
+                                                reference)
         straight = search.coarse(measure, -3 * reference, 3 * reference).answer
     assert driven == pytest.approx(straight, abs=2 * PS)

@@ -29,55 +29,41 @@ class Runner:
         self.cpu_seconds = 0.0
         self.wall_seconds = 0.0
 
-    def __call__(self, groups):
-        keys = [group.key for group in groups]
+    def _pool(self, items, call):
+        """Each item's answer from call, in item order, all run before the first fault is raised."""
+        keys = [item.key for item in items]
         if len(set(keys)) != len(keys):
             raise ValueError("two groups share a run folder")
         started, cpu = time.monotonic(), _children_seconds()
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = [(group, pool.submit(self.simulate, group.deck, self.folder / group.key, group.expected))
-                       for group in groups]
-            # every group finishes before the first fault, in group order, is raised
+            futures = [(item, pool.submit(call, item)) for item in items]
             outcomes = []
-            for group, future in futures:
+            for item, future in futures:
                 try:
-                    outcomes.append((group, future.result(), None))
+                    outcomes.append((item, future.result(), None))
                 except Exception as error:
-                    outcomes.append((group, None, error))
+                    outcomes.append((item, None, error))
         self.wall_seconds += time.monotonic() - started
         self.cpu_seconds += _children_seconds() - cpu
         for _, _, error in outcomes:
             if error is not None:
                 raise error
-        self.processes += len(groups)
+        self.processes += len(items)
+        return [(item, answer) for item, answer, _ in outcomes]
+
+    def __call__(self, groups):
+        done = self._pool(groups, lambda group: self.simulate(group.deck, self.folder / group.key,
+                                                              group.expected))
         self.transients += sum(group.deck.count("\ntran ") for group in groups)
-        return {group.key: result for group, result, _ in outcomes}
+        return {group.key: result for group, result in done}
 
     def sessions(self, jobs):
         """Run each job's work on an ngspice session of its own deck; give each job's answer by key."""
-        keys = [job.key for job in jobs]
-        if len(set(keys)) != len(keys):
-            raise ValueError("two jobs share a run folder")
-
         def work(job):
             with self.open(job.deck, self.folder / job.key) as session:
                 answer = job.work(session)
             return answer, session.transients
 
-        started, cpu = time.monotonic(), _children_seconds()
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = [(job, pool.submit(work, job)) for job in jobs]
-            outcomes = []
-            for job, future in futures:
-                try:
-                    outcomes.append((job, future.result(), None))
-                except Exception as error:
-                    outcomes.append((job, None, error))
-        self.wall_seconds += time.monotonic() - started
-        self.cpu_seconds += _children_seconds() - cpu
-        for _, _, error in outcomes:
-            if error is not None:
-                raise error
-        self.processes += len(jobs)
-        self.transients += sum(transients for _, (_, transients), _ in outcomes)
-        return {job.key: answer for job, (answer, _), _ in outcomes}
+        done = self._pool(jobs, work)
+        self.transients += sum(transients for _, (_, transients) in done)
+        return {job.key: answer for job, (answer, _) in done}

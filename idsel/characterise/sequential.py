@@ -434,10 +434,25 @@ def constraint_point(context, flop, kind, table, data_slew, clock_slew, referenc
     return clock_points, data_points, clock_time + CRITERION * reference, clock_time + WINDOW * reference
 
 
+def constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference):
+    """The margin of a setup or hold time x at one pair of slews, run on session."""
+    table = TABLES[(kind, edge)]
+
+    def measure(x):
+        clock_points, data_points, at, end = constraint_point(
+            context, flop, kind, table, data_slew, clock_slew, reference, x)
+        return margin_run(session, context, flop, clock_points, data_points, at, end, table["output"] == "rise")
+    return measure
+
+
+def coarse_span(data_slew, clock_slew, reference):
+    """Half the coarse bracket: both ramps and three times clock-to-Q."""
+    return (ramp(clock_slew) + ramp(data_slew)) * 1e-9 + 3 * reference
+
+
 def constraint_work(context, flop, kind, edge, refs):
     """The work of one constraint table: every search of its grid on one session."""
     table = TABLES[(kind, edge)]
-    rising = table["output"] == "rise"
     sign = -1 if kind == "setup" else 1
 
     def work(session):
@@ -445,12 +460,8 @@ def constraint_work(context, flop, kind, edge, refs):
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
             reference = refs[clock_slew][table["output"]]
             for i, data_slew in enumerate(CONSTRAINT_SLEWS):
-                def measure(x, data_slew=data_slew, clock_slew=clock_slew, reference=reference):
-                    clock_points, data_points, at, end = constraint_point(
-                        context, flop, kind, table, data_slew, clock_slew, reference, x)
-                    return margin_run(session, context, flop, clock_points, data_points, at, end, rising)
-
-                span = (ramp(clock_slew) + ramp(data_slew)) * 1e-9 + 3 * reference
+                measure = constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference)
+                span = coarse_span(data_slew, clock_slew, reference)
                 try:
                     if i == 0 and j == 0:
                         found = search.coarse(measure, -span, span)

@@ -127,14 +127,10 @@ def hold(context, flop, nodes, states, edge, data_slew, clock_slew, reference, f
     """The hold of one data edge at one pair of slews, from the coarse bracket."""
     table = sequential.TABLES[("hold", edge)]
     deck = sequential.search_deck(context, flop, nodes, states, table["start"], f"hold {edge}")
-    rising = table["output"] == "rise"
     with Session(deck, folder) as session:
-        def measure(x):
-            clock_points, data_points, at, end = sequential.constraint_point(
-                context, flop, "hold", table, data_slew, clock_slew, reference, x)
-            return sequential.margin_run(session, context, flop, clock_points, data_points, at, end, rising)
-
-        span = (ramp(clock_slew) + ramp(data_slew)) * 1e-9 + 3 * reference
+        measure = sequential.constraint_measure(session, context, flop, "hold", edge, data_slew, clock_slew,
+                                                reference)
+        span = sequential.coarse_span(data_slew, clock_slew, reference)
         try:
             return search.coarse(measure, -span, span).answer
         except search.SearchError as error:
