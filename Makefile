@@ -2,6 +2,9 @@
 # Makefile  Build and check of the IDSEL library
 # ----------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 MANIFEST := cells/library.toml
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python

@@ -172,31 +172,32 @@ searches took 333.6 CPU s at five corners, 5.6 CPU minutes.
 ----------------------------------
 
 The run ``make shift`` (``python -m idsel.characterise.shift report`` on the extracted netlist,
-outside CI) gave the figures in the following table, the least shift of each corner over the
-clock slews 0.02, 0.3 and 3.0 ns. Shift is the launching flip-flop's clock-to-Q into the second
-flip-flop's D less the second flip-flop's hold at that D's slew, for each output edge, and the
-smaller of the two. The race figure is the greatest move of the second flip-flop's output during
-the launching cycle, two flip-flops back to back on one clock ramp.
+outside CI) on the extraction after the clock rewiring of design review X1 gave the figures in
+the following table, the least shift of each corner over the clock slews 0.02, 0.3 and 3.0 ns.
+Shift is the launching flip-flop's clock-to-Q into the second flip-flop's D less the second
+flip-flop's hold at that D's slew, for each output edge, and the smaller of the two. The race
+figure is the greatest move of the second flip-flop's output during the launching cycle, two
+flip-flops back to back on one clock ramp.
 
 +------------+-------------+------------+--------------------+---------------------+
-| Corner     | Least shift | At clock   | Shift at 3 ns      | Race at 3 ns, VDD   |
+| Corner     | Least shift | At clock   | Shift at 3 ns      | Greatest race, VDD  |
 |            | ps          | slew, ns   | clock slew, ps     |                     |
 +============+=============+============+====================+=====================+
-| typ        | 382.6       | 0.02       | 432.7              | 0.0001              |
+| typ        | 357.7       | 0.02       | 388.8              | 0.0004              |
 +------------+-------------+------------+--------------------+---------------------+
-| slow       | 586.5       | 0.02       | 653.5              | 0.0001              |
+| slow       | 547.3       | 0.02       | 595.0              | 0.0004              |
 +------------+-------------+------------+--------------------+---------------------+
-| slow_cold  | 420.5       | 0.02       | 471.3              | 0.0001              |
+| slow_cold  | 393.4       | 0.02       | 425.0              | 0.0003              |
 +------------+-------------+------------+--------------------+---------------------+
-| fast       | 270.8       | 0.02       | 309.9              | 0.0001              |
+| fast       | 253.4       | 0.02       | 275.2              | 0.0004              |
 +------------+-------------+------------+--------------------+---------------------+
-| fast_hot   | 382.9       | 0.02       | 436.5              | 0.0001              |
+| fast_hot   | 358.0       | 0.02       | 392.4              | 0.0004              |
 +------------+-------------+------------+--------------------+---------------------+
 
-Fast at a clock slew of 0.02 ns binds, at 270.8 ps against the specification's 50 ps, and the
-``shift`` row of ``signoff run`` gave the same 270.77 ps there. A 3 ns clock lengthens clock-to-Q
-more than it lengthens hold, so no corner binds at the largest slew. The race-through case at
-3 ns moved the second output by 0.0001 VDD at fast and at fast_hot, against the 0.10 VDD of the
+Fast at a clock slew of 0.02 ns binds, at 253.4 ps against the specification's 50 ps, and the
+``shift`` row of ``signoff run`` gave the same 253.396 ps there. A 3 ns clock lengthens clock-to-Q
+more than it lengthens hold, so no corner binds at the largest slew. The race-through case moved
+the second output by at most 0.0004 VDD, at the 0.02 ns clock slew, against the 0.10 VDD of the
 ``race`` row of step 4. ``tests/test_shift.py`` repeats the rising edge at typ and 0.02 ns with a
 second simulation, in which the second flip-flop's clock is delayed. It starts to fail 3 ps past
 the shift that the bench found, and the test holds it within 10 ps.

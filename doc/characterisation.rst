@@ -81,7 +81,9 @@ One transient gives both output edges. The input rises, the output settles, the 
 and the output settles again. Each window lasts the ramp, 0.5 ns and twelve time constants of a
 4 kOhm driver on the load, and the output must lie within 10⁻⁴ VDD of its rail at the window's
 end. A point whose output has not settled is run again with that extra time doubled, up to four
-times, and a point that never settles stops the run.
+times, and a point that never settles stops the run. A point whose distance from its rail shrank
+by less than 10 % over a retry stands at a static offset, as a leak would hold it, and stops the
+run at that retry.
 
 The figures of each transient are given in the following table.
 
@@ -198,6 +200,23 @@ last rising edge. A pulse shorter than its ramp is a triangle whose middle cross
 width apart. The first search of each level and value starts from a bracket of 0.25 ps and the
 ramp with three times clock-to-Q, and the next clock slew starts from the answer before it.
 
+The extraction adds to the schematic what the wiring costs, and the clock wiring costs most. The
+following table gives clock-to-Q and the quiet clock's energy of ``idsel_dff_1`` at typ, a clock
+slew of 0.12 ns and 0.015 pF, from ``python -m idsel.characterise cell idsel_dff_1 typ`` on the
+schematic, on the extraction before the clock rewiring of design review X1 (``ck`` and ``ckb``
+coupled 2.86 fF) and on the one after it (0.536 fF).
+
++---------------------------+------------------------+-----------------------------+
+| Netlist                   | Clock-to-Q rise, fall  | Quiet clock energy rise,    |
+|                           | (ps)                   | fall (fJ)                   |
++===========================+========================+=============================+
+| schematic                 | 413.3, 415.9           | 62.2, 121.9                 |
++---------------------------+------------------------+-----------------------------+
+| extracted, before X1      | 492.4, 510.7           | 130.0, 183.8                |
++---------------------------+------------------------+-----------------------------+
+| extracted, after X1       | 449.7, 459.9           | 105.3, 142.2                |
++---------------------------+------------------------+-----------------------------+
+
 5. Verilog Models
 =================
 
@@ -247,4 +266,24 @@ The checks of the method are given in the following table, with the test or run 
 +------------------------------------------+-----------------------------------------------+
 | the ``shift`` figure against a second    | ``tests/test_shift.py``                       |
 | simulation with a delayed capture clock  |                                               |
++------------------------------------------+-----------------------------------------------+
+| rise and fall energy of the inverter and | ``tests/test_energy.py``                      |
+| of the flip-flop's clock-to-Q and quiet  |                                               |
+| clock, each within 1 % of a deck of the  |                                               |
+| test's own                               |                                               |
++------------------------------------------+-----------------------------------------------+
+| the longer pulse width of the two stored | ``tests/test_sequential.py`` and              |
+| values, and the lesser shift of the two  | ``tests/test_shift.py``                       |
+| edges, with unequal values in both       |                                               |
+| orders                                   |                                               |
++------------------------------------------+-----------------------------------------------+
+| every value of a written Liberty read    | ``tests/test_liberty_writer.py``              |
+| back from its own group and index        |                                               |
++------------------------------------------+-----------------------------------------------+
+| no value that is not finite, and no      | ``tests/test_characterise.py`` and            |
+| negative delay, transition, pulse width  | ``tests/test_sequential.py``                  |
+| or capacitance, in a written Liberty     |                                               |
++------------------------------------------+-----------------------------------------------+
+| a point at a static offset from its rail | ``tests/test_characterise.py``                |
+| fails at its first retry                 |                                               |
 +------------------------------------------+-----------------------------------------------+

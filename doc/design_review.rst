@@ -5,8 +5,8 @@ IDSEL Design Review
 This review lists each failing case found in the design with its severity, the fix taken or the
 reason for none, and the test or run that covers it. Section 1 holds the findings of the Design
 Review of the Architecture, section 2 those of the repair step that followed step 1, section 3
-those of step 2 and section 4 those of step 3. Where a
-test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
+those of step 2, section 4 those of step 3 and section 5 those of the repair after step 3. Where
+a test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
 covering run comes with a later step stand in ``signoff/pending`` until then.
 
 1. Findings on the Architecture
@@ -144,8 +144,8 @@ flip-flop (U1 to U3, section 7).
      - ff, 3.60 V, 125 °C is the corner fast_hot, and ``shift`` judges hold at every corner.
      - ``signoff run`` arcs at fast_hot. In the committed Liberty the rising delay at 3 ns and
        1 fF is 56 ps at fast_hot against 130 ps at fast, and ``tests/test_liberty.py`` fails if
-       the two files are swapped. ``shift`` passes at every corner in ``signoff run``, 270.8 ps
-       at fast and 382.9 ps at fast_hot (the IDSEL Run Budget, section 3.4).
+       the two files are swapped. ``shift`` passes at every corner in ``signoff run``, 253.4 ps
+       at fast and 358.0 ps at fast_hot (the IDSEL Run Budget, section 3.4).
    * - S3
      - The kit's ORFS platform puts Metal2 tracks at 0.42 µm and Metal1 at 0.48 µm, the reverse
        of the technology LEF, and its PDN assumes 3.78 µm rows. In a routed chain of 40
@@ -203,7 +203,7 @@ flip-flop (U1 to U3, section 7).
        and the race-through case is run at fast_hot.
      - ``shift`` at every corner and at clock slews of 0.02, 0.3 and 3.0 ns in ``signoff run``.
        The same bench runs two flip-flops back to back at each slew, and the second output moved
-       at most 0.0001 VDD at 3 ns at fast and at fast_hot (``make shift``, the IDSEL Run Budget,
+       at most 0.0004 VDD at any corner and slew (``make shift``, the IDSEL Run Budget,
        section 3.4). ``race`` with step 4 (pending ``plan:bench:race``).
    * - T5
      - The committed Liberty was named ``lib/idsel_CORNER.lib`` while the locked specification
@@ -222,7 +222,8 @@ flip-flop (U1 to U3, section 7).
        alike, so every input pin drives gates only (the architecture, sections 3.2 and 3.3).
      - ``tests/test_driver.py``: the extracted ``idsel_dff_1`` at typ, clock slew 0.02 ns, rising
        setup with D driven by the extracted ``idsel_inv_1`` against a straight ramp of the same
-       20 % to 80 % slew, within 2 ps (81.9 ps against 82.8 ps at a D slew of 96 ps). A run with
+       20 % to 80 % slew, within 2 ps (79.0 ps against 80.2 ps at a D slew of 98 ps, on the
+       extraction after the clock rewiring of X1). A run with
        both drivers in step 4 (pending ``plan:cell:idsel_selff2_1``), and the study's setup
        within 2 ps of the Liberty's in step 6 (pending ``plan:study:selff``).
    * - U2
@@ -434,3 +435,136 @@ built (W1 to W6).
      - minor
      - None yet. The router's access is judged when the block is routed.
      - ``signoff run`` routed with step 5 (pending ``idsel:routed``).
+
+5. Findings on the Repair after Step 3
+======================================
+
+The following table gives the findings of the probes of the landed cells that the Design Review
+of the Architecture records in sections 8 and 9 (X1, X3, X4 and Y3), and the faults that bad
+input found in the commands (B1 to B9). Each covering test runs in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - X1
+     - The internal clocks ``ck`` and ``ckb`` of ``idsel_dff_1`` ran side by side on Metal1 over
+       most of the cell and coupled 2.86 fF, the largest capacitor of the extraction. Since they
+       switch in opposite senses, the coupling slowed the clock and cost clock energy.
+     - serious
+     - CK runs on T2 and CKB on T4 with only pins and latch nodes between them, and they cross
+       on GatPoly at right angles (the IDSEL Row Template, section 9). The extracted coupling
+       fell to 0.536 fF. The manifest names each flip-flop's complementary pairs in
+       ``clock_pairs``. At typ, a clock slew of 0.12 ns and 15 fF, clock-to-Q fell from
+       492.4/510.7 ps (rise/fall) to 449.7/459.9 ps, against 413.3/415.9 ps for the schematic, and
+       the quiet clock's energy from 130.0/183.8 fJ to 105.3/142.2 fJ, against 62.2/121.9 fJ for
+       the schematic (IDSEL Characterisation, section 4).
+     - ``make extract`` fails when a pair of ``clock_pairs`` couples more than 1.0 fF in the
+       extracted netlist. ``tests/test_views.py`` passes 0.99 fF, fails 1.01 fF (also as two
+       capacitors named in both orders) and a netlist without either net, and holds the
+       committed extraction to the limit.
+   * - X3
+     - The vertical strip of ``idsel_dff_1``'s Q lay between the Metal2 tracks at 13.92 and
+       14.40 µm, and a router landed Via1 half a track off on 16 of 30 instances. The Y strip of
+       ``idsel_inv_1`` lay off its track at 0.96 µm in the same way.
+     - minor
+     - The Q drains of ``idsel_dff_1`` stand on the track at 13.92 µm, joined by a strip of
+       0.29 µm centred on it. The Y strip of ``idsel_inv_1`` is centred on 0.96 µm and overlaps
+       the drain pads, and A's contact moved onto the track at 0.48 µm (the IDSEL Row Template,
+       section 9).
+     - ``tests/test_pins.py`` reads every built LEF through OpenROAD and finds, for each signal
+       pin, the Metal2 tracks on which a Via1 cut with V1.c on every side and V1.c1 on one pair
+       of sides lies inside the pin's Metal1. A pin whose only landing is 0.005 µm too narrow or
+       too short fails.
+   * - Y3
+     - Two landings on distinct tracks cannot be had on every pin of a three-site cell. In
+       ``idsel_inv_1`` the tracks are at 0.48 and 0.96 µm, and a second landing for A would
+       reach Y's strip.
+     - minor
+     - The pin rule of the architecture, section 2.1, asks one landing below four sites and two
+       from four sites up, and the test holds each cell to the rule of its width.
+     - ``tests/test_pins.py``, a four-site case with one landing fails and a three-site cell
+       with one landing per pin passes.
+   * - X4
+     - Four defects in the measurement code changed delivered figures and passed every test
+       and ``signoff run``. The load's C·V² was charged to the wrong edge, the pulse width was
+       taken over the easier stored value, ``shift`` over the greater edge, and a ten times
+       looser search passed tests that read the tolerance from the code. The Liberty writer had
+       no test of where each value lands.
+     - serious
+     - Each figure that ``signoff run`` does not simulate again on its own is compared with a
+       second simulation or tested with unequal values in both orders, and the tests state
+       their limits as numbers. The pulse-width and shift picks are named functions.
+     - ``tests/test_energy.py`` compares rise and fall energy of the inverter (1.5 ns, 15 fF),
+       and of the flip-flop's CLK to Q and quiet clock (0.3 ns, 15 fF), each on its own, with
+       a deck of its own that measures the load's energy through a sense source, within 1 %.
+       ``tests/test_sequential.py`` and ``tests/test_shift.py`` give the picks unequal values
+       in both orders. ``tests/test_search.py`` states 0.25 ps and requires a failing run within
+       it below each answer. ``tests/test_liberty_writer.py`` writes distinct values for every
+       table and attribute and reads each back through OpenSTA or liberty-parser.
+   * - B1
+     - ``make shift`` and ``make study-timestep`` exited 0 when the run failed, because the pipe
+       into ``tee`` hid the status.
+     - minor
+     - The Makefile runs every recipe in bash with ``pipefail``.
+     - ``tests/test_makefile.py`` runs both targets with a failing command.
+   * - B2
+     - The Verilog filler wrote negative delays into a specify block, and the Liberty writer and
+       ``make views`` took NaN and negative delays, transitions and capacitances.
+     - serious
+     - The writer refuses a value that is not finite anywhere, and a negative delay,
+       transition, pulse width or capacitance. Setup, hold and energy may be negative. The
+       filler refuses a negative path delay. ``make views`` installs a Liberty file only if it is
+       what the writer makes from the characterised figures.
+     - ``tests/test_characterise.py``, ``tests/test_sequential.py``, ``tests/test_verilog.py``
+       and ``tests/test_views.py``, each value kind refused and a negative setup, hold and
+       energy kept.
+   * - B3
+     - ``--workers 0`` ran with ``os.cpu_count()`` workers and ignored the CPU affinity, and
+       ``--workers -1`` ended in a traceback.
+     - minor
+     - Both are refused in one line. The default is the number of CPUs the process may use.
+     - ``tests/test_characterise.py`` and ``tests/test_timestep.py``.
+   * - B4
+     - Two ``make lib`` in one tree raced on ``build/run/characterise``, and one ended in a
+       ``FileNotFoundError`` traceback.
+     - minor
+     - A run holds a lock on the folder of its cell and corner, and a second run of the same
+       cell and corner is refused in one line.
+     - ``tests/test_characterise.py`` with the lock held.
+   * - B5
+     - An output at a static offset, as a 10 MΩ leak holds it, took five retry rounds and 314
+       CPU s to fail.
+     - minor
+     - A point run again whose offset from its rail shrank by less than 10 % fails at that
+       round.
+     - ``tests/test_characterise.py``, a static offset and one that shrinks by 9 % fail at the
+       first retry, and one that shrinks by 11 % is run again.
+   * - B6
+     - The manifest did not check that ``next_state`` names a data input pin.
+     - minor
+     - The function is parsed and each pin it names must be an input other than the clock.
+     - ``tests/test_sequential.py``, next states of the output, of the clock, of pins the cell
+       lacks and a garbled one.
+   * - B7
+     - ``make extract``'s check did not compare the port order of an extracted netlist.
+     - minor
+     - The check takes the manifest's ports in order, as the characteriser does.
+     - ``tests/test_views.py``.
+   * - B8
+     - A missing kit was reported against ``idsel_inv_1`` whatever cell was asked for, because
+       the manifest reads the minimum gate length of each device from the kit.
+     - minor
+     - The kit's own error reaches the command unchanged and names no cell.
+     - ``tests/test_kit.py`` runs four commands with ``PDK_ROOT`` at a folder without the kit.
+   * - B9
+     - The README had no set-up for a fresh machine.
+     - minor
+     - The README names the system packages that ``.ci/run`` installs and the commands ``make``
+       and ``make check``.
+     - ``tests/test_readme.py`` compares the packages with those of ``.ci/run``.

@@ -85,17 +85,25 @@ GatPoly are drawn by klayout.db with a Metal1 pad that the pin enlarges beyond 0
 
 Each port has a Metal1 pin shape (8/2) over its Metal1 (8/0) and a label (8/25) inside it, in the
 top cell. Every signal pin is reachable by a Via1 on at least one Metal2 track at x = k · 0.48 µm
-inside the cell, two where the cell is four sites or wider. The pins of ``idsel_inv_1`` are given
-in the following table.
+inside the cell, two where the cell is four sites or wider. A landing is a Metal1 square of
+0.29 µm centred on the track, which keeps V1.c1 (0.05 µm) around the 0.19 µm cut on every side.
+An output's vertical strip is centred on a Metal2 track, as section 9 describes.
 
-+------+---------------------------+-----------------------------+
-| Pin  | Metal2 track              | Metal1 track                |
-+======+===========================+=============================+
-| A    | x = 0.48 µm               | y = 1.68 µm                 |
-+------+---------------------------+-----------------------------+
-| Y    | x = 0.96 µm               | y = 2.52 µm, and a vertical |
-|      |                           | strip from 0.46 to 4.58 µm  |
-+------+---------------------------+-----------------------------+
+In ``idsel_inv_1`` the output strip is centred on the track at x = 0.96 µm and overlaps the drain
+pads, which stand at x = 1.005 to 1.265 µm. The gates join across the gap on a neck of 0.13 µm
+along the column's left edge, away from the strip, and the input contact sits on the track at
+x = 0.48 µm, where its pad keeps 0.19 µm from the strip. The input pad is 0.315 µm wide, so that
+it meets M1.d. The pins are given in the following table.
+
++------+----------------------------+----------------------------------------------------------+
+| Pin  | Metal2 track               | Metal1                                                   |
++======+============================+==========================================================+
+| A    | x = 0.48 µm                | a pad from x = 0.31 to 0.625 µm and from y = 1.535 to    |
+|      |                            | 1.825 µm                                                 |
++------+----------------------------+----------------------------------------------------------+
+| Y    | x = 0.96 µm, anywhere from | a strip from x = 0.815 to 1.105 µm and from y = 0.46 to  |
+|      | y = 0.605 to 4.435 µm      | 4.58 µm, joined to the drain pads                        |
++------+----------------------------+----------------------------------------------------------+
 
 5. Tap
 ======
@@ -160,9 +168,10 @@ on GatPoly and Metal1 only. The cell draws no Metal2 and no via.
 
 The twelve gate columns stand in eight diffusion chains, given from left to right in the following
 table. The columns of one chain share diffusion at a gate pitch of 0.83 µm. The chains stand
-0.21 µm apart (Act.b), except that the output chain sits against the right keep-out, 0.47 µm from
-the chain before it. Each column is named by the net on its gates, NMOS before PMOS where they
-differ.
+0.21 µm apart (Act.b), except the output chain, which stands as far right as its Q drain can be
+centred on a Metal2 track. It then stands 0.295 µm from the chain before it and 0.33 µm from the
+right edge, with the Q drain on the track at x = 13.92 µm. Each column is named by the net on its
+gates, NMOS before PMOS where they differ.
 
 +-------+------------------+----------------------------------+----------------------------+
 | Chain | Activ x (µm)     | Gate columns, centre x (µm)      | Devices                    |
@@ -181,7 +190,7 @@ differ.
 +-------+------------------+----------------------------------+----------------------------+
 | 7     | 9.855 to 11.815  | CKB and CK at 10.42, SB at 11.25 | XSFN1, XSFP1, XSFN2, XSFP2 |
 +-------+------------------+----------------------------------+----------------------------+
-| 8     | 12.285 to 14.245 | S at 12.85, SB at 13.68          | XSN, XSP, XQN, XQP         |
+| 8     | 12.110 to 14.070 | S at 12.675, SB at 13.505        | XSN, XSP, XQN, XQP         |
 +-------+------------------+----------------------------------+----------------------------+
 
 The PMOS row sets the width. Devices of different widths share no diffusion, because their
@@ -191,43 +200,137 @@ PMOS widths of 1.78, 0.84 and 0.30 µm therefore need eight chains in this order
 both keep-outs, which rounds up to 30 sites.
 
 Five Metal1 tracks run in the gap, as given in the following table. The poly contacts on T1 and
-T5 keep Cnt.e (0.14 µm) to the device bands, and the lines stand at least 0.18 µm apart.
+T5 keep Cnt.e (0.14 µm) to the device bands. T2 and T4 stand 0.405 µm from T3, so that a pin's
+Via1 landing on T3 keeps M1.b (0.18 µm) to both, and all other lines stand at least 0.18 µm
+apart. CK and CKB never run on neighbouring tracks (section 9).
 
 +-------+--------+--------------------------------------------------------------------------+
 | Track | y (µm) | Nets                                                                     |
 +=======+========+==========================================================================+
-| T1    | 1.15   | NMOS side of CKB, DB, M, MB, S and SB                                    |
+| T1    | 1.15   | NMOS side of DB, M, MB, S and SB, MB from its jumper to the master       |
+|       |        | feedback gate, and a stub of CKB from its NMOS drain to its crossing     |
 +-------+--------+--------------------------------------------------------------------------+
-| T2    | 1.49   | CK from the left edge to the slave feedback, then S                      |
+| T2    | 1.49   | CK from the left edge to the slave feedback, lifted to y = 1.90 µm from  |
+|       |        | x = 1.785 to 2.395 µm over the CKB stub on T1                            |
 +-------+--------+--------------------------------------------------------------------------+
-| T3    | 1.83   | CKB from the CLK inverter to the slave feedback, then the Q pin          |
+| T3    | 1.895  | CLK pin, D pin, M from its jumper to the master inverter, S from its     |
+|       |        | jumper to the slave inverter, Q pin                                      |
 +-------+--------+--------------------------------------------------------------------------+
-| T4    | 2.24   | CLK pin, D pin, PMOS side of M and S                                     |
+| T4    | 2.30   | CKB from x = 3.01 µm to the slave feedback                               |
 +-------+--------+--------------------------------------------------------------------------+
-| T5    | 2.65   | PMOS side of DB, MB and SB                                               |
+| T5    | 2.65   | CKB from the CK inverter's gate to x = 3.17 µm, PMOS side of DB, M, MB,  |
+|       |        | S and SB                                                                 |
 +-------+--------+--------------------------------------------------------------------------+
 
-The four clocked columns split their gate. The NMOS gate rises 0.24 µm left of the column's
-centre to its clock track, and the PMOS gate falls 0.24 µm right of it to the other, so the two
-halves keep Gat.b (0.18 µm) whichever track lies higher. CK and CKB run unbroken over the latches,
-and every net that joins an NMOS drain to a PMOS drain crosses them on GatPoly. M, S and SB cross
-through the gate of the inverter that they drive, and CKB through the gate of the CK inverter,
-each with one contact below the clock tracks and one above. DB and MB drive no such gate and cross
-on a GatPoly jumper 0.30 µm wide between two chains, with contacts on T1 and T5. Pads across the gap
-between two chains are joined by Metal1 at pad height. The CK drains are joined by a Metal1 strip
-along the left edge and the Q drains by one along the right edge. The stack nodes of the feedback
-inverters carry no wire, and their pads are drawn 0.35 µm high to meet M1.d.
+The four clocked columns split their gate into an NMOS stub that rises to one clock's track and a
+PMOS stub that falls to the other's. In the master feedback and the slave gate the NMOS clock is
+CK on T2, below CKB, and both stubs stand on the column's centre. In the master gate and the
+slave feedback the NMOS clock is CKB, above CK. There the NMOS stub rises 0.24 µm left of the
+centre and the PMOS stub falls 0.24 µm right of it, so that the two keep Gat.b (0.18 µm), and
+each passes the other clock's track on a neck of 0.13 µm along its outer edge.
+
+The CK drains are joined by a Metal1 strip along the left edge. The CKB drains cross CK on a
+GatPoly bar at x = 2.105 µm, just right of the CKB inverter's gate, with contacts on T1 and T5. The
+PMOS drain falls to T5 and the NMOS drain reaches the bar through a stub of 0.30 µm on T1, which
+is the one place where CKB runs under CK, and there CK lifts to y = 1.90 µm. CKB takes the CK
+inverter's gate on T5 and keeps to T5 up to the DB jumper, where it steps down to T4. The CK
+inverter's gate, and likewise the output inverter's gate beside the Q strip, cross the gap on a
+neck of 0.13 µm along the edge away from their drain strip.
+
+Every net that joins an NMOS drain to a PMOS drain crosses the clocks on GatPoly. M and S cross on
+a jumper beside their drains, at x = 4.98 and 9.67 µm, with contacts on T1, T3 and T5, and run on
+T3 between the clocks to the gate of the inverter that they drive. DB and MB cross on a jumper
+between two chains, at x = 3.48 and 8.41 µm, with contacts on T1 and T5, and MB runs on T1 to
+the master feedback gate. SB crosses through the output inverter's gate, with one contact on T1
+and one on T5. Every jumper is 0.13 µm wide between 0.30 µm contact squares. Pads across the gap
+between two chains are joined by Metal1 at pad height. The Q drains are joined by a strip of
+0.29 µm centred on the Metal2 track at x = 13.92 µm. The stack nodes of the feedback inverters
+carry no wire, and their pads are drawn 0.35 µm high to meet M1.d.
 
 The pins are given in the following table. Each pin's Metal1 is 0.29 µm high at its landings, so
 that a Via1 keeps V1.c1 (0.05 µm) of Metal1 on every side, and its label lies on the first landing.
 
-+------+------------------------+--------------------------------------------------------------+
-| Pin  | Metal2 tracks          | Metal1                                                       |
-+======+========================+==============================================================+
-| D    | x = 2.88 and 3.36 µm   | T4, from x = 2.735 to 3.505 µm                               |
-+------+------------------------+--------------------------------------------------------------+
-| CLK  | x = 0.96 and 1.44 µm   | T4, from x = 0.815 to 1.605 µm                               |
-+------+------------------------+--------------------------------------------------------------+
-| Q    | x = 13.44 and 13.92 µm | T3 from x = 13.295 µm to a drain strip from x = 13.965 to    |
-|      |                        | 14.225 µm that runs from y = 0.46 to 4.58 µm                 |
-+------+------------------------+--------------------------------------------------------------+
++------+----------------------------------+--------------------------------------------------------+
+| Pin  | Metal2 tracks                    | Metal1                                                 |
++======+==================================+========================================================+
+| D    | x = 2.88 and 3.36 µm             | T3, from x = 2.735 to 3.505 µm                         |
++------+----------------------------------+--------------------------------------------------------+
+| CLK  | x = 0.96 and 1.44 µm             | T3, from x = 0.815 to 1.605 µm                         |
++------+----------------------------------+--------------------------------------------------------+
+| Q    | x = 13.44 µm on T3, and x =      | T3 from x = 13.295 µm to a drain strip from x = 13.775 |
+|      | 13.92 µm anywhere from y = 0.605 | to 14.065 µm that runs from y = 0.46 to 4.58 µm        |
+|      | to 4.435 µm                      |                                                        |
++------+----------------------------------+--------------------------------------------------------+
+
+9. Complementary Clocks and Output Strips
+=========================================
+
+Two internal nets that switch in opposite senses on the same clock edge form a complementary pair,
+and a capacitance between them counts about twice in each one's delay and energy. The pairs of
+each sequential cell are listed in ``clock_pairs`` of the manifest. They are CK and CKB in
+``idsel_dff_1``, and in the SEL flip-flop of the architecture's section 3.3 also G0 and G0B, and G1
+and G1B. A steered signal while it carries a clock is complementary to the opposite clock as well,
+G0 and G1 to CK, and G0B and G1B to CKB. Every generator keeps every such pair to the rules in the
+following table.
+
++------+--------------------------------------------------------------------------------------+
+| No.  | Rule                                                                                 |
++======+======================================================================================+
+| C1   | The two nets of a pair never take neighbouring tracks. In the gap of a flip-flop one |
+|      | runs on T2 and the other on T4, or on T5 where T5 is free.                           |
++------+--------------------------------------------------------------------------------------+
+| C2   | The track between them carries only wires that must cross it anyway, such as pins    |
+|      | and latch nodes on their way from a jumper to the gate they drive. No wire is drawn  |
+|      | there only as a shield.                                                              |
++------+--------------------------------------------------------------------------------------+
+| C3   | Where a net of a pair must reach the far side of the other's track, it crosses at    |
+|      | right angles on GatPoly, 0.13 µm wide (Gat.a) between its contact squares. Its       |
+|      | Metal1 beside the other net's track is no longer than its contact landing needs, and |
+|      | the other net lifts away from that piece where the tracks around it are free.        |
++------+--------------------------------------------------------------------------------------+
+| C4   | A split gate column whose NMOS clock lies on the lower track takes both stubs on its |
+|      | centre. One whose NMOS clock lies on the higher track takes them 0.24 µm either side |
+|      | of its centre, and each stub passes the other clock's track on a 0.13 µm neck along  |
+|      | its outer edge.                                                                      |
++------+--------------------------------------------------------------------------------------+
+| C5   | A gate column whose drain strip runs beside it, as in the clock inverter that makes  |
+|      | CK, crosses the gap on a 0.13 µm neck along its far edge.                            |
++------+--------------------------------------------------------------------------------------+
+| C6   | The sum of every capacitor between the two nets in the cell's extracted netlist is   |
+|      | at most 1.0 fF. The layout aims at 0.7 fF or less, so that a change of extraction    |
+|      | leaves room.                                                                         |
++------+--------------------------------------------------------------------------------------+
+
+The rules follow from the coupling that Magic's extraction in ``signoff extract`` gives for
+parallel Metal1 lines of 0.16 µm and for GatPoly of this kit, which is given in the following
+table. In that extraction a wire between the two nets of a pair hides them from each other
+completely, but it takes more from each than an empty track leaves between them, so C2 draws none
+for that purpose alone.
+
++----------------------------------------------------------+------------------+
+| Geometry                                                 | Coupling (fF/µm) |
++==========================================================+==================+
+| neighbouring tracks, 0.18 µm apart                       | 0.221            |
++----------------------------------------------------------+------------------+
+| a track apart, 0.65 µm apart, middle track empty         | 0.048            |
++----------------------------------------------------------+------------------+
+| a wire on the middle track to either net, 0.245 µm apart | 0.147            |
++----------------------------------------------------------+------------------+
+| GatPoly lines of 0.16 µm side by side, 0.32 µm apart     | 0.039            |
++----------------------------------------------------------+------------------+
+
+The extracted couplings of the pairs are given in the following table.
+
++----------------+----------------+------------+----------------+
+| Pair           | Coupling (fF)  | Limit (fF) | Cell           |
++================+================+============+================+
+| CK and CKB     | 0.536          | 1.0        | idsel_dff_1    |
++----------------+----------------+------------+----------------+
+
+The drains of an output are joined by a vertical Metal1 strip of 0.29 µm, the width of a Via1
+landing, centred on a Metal2 track, so that the router lands a Via1 anywhere along it with V1.c1
+of Metal1 on every side. Where the floorplan leaves room, the output chain stands so that its
+drain contacts lie on the track, as in ``idsel_dff_1``. Where the devices cannot move, the strip is
+centred on the track beside the drains and overlaps their pads, as in ``idsel_inv_1``, and the
+input contact moves onto the track on the other side of the gate. A cell of four sites or more
+gives each pin a second landing on another track, as the Q pin does on T3.

@@ -56,11 +56,9 @@ class Device:
             nanometres = _nanometres(value)
             if nanometres != int(nanometres) or int(nanometres) % GRID_NM:
                 raise DeviceError(f"{self.name}: {label} {value} um is off the {GRID_NM} nm grid")
+        # A missing kit is no fault of the device, so its error goes up unchanged.
         rule = MINIMUM_LENGTH[self.type]
-        try:
-            shortest = RULES[rule]
-        except KitError as error:
-            raise DeviceError(f"{self.name}: {error}") from None
+        shortest = RULES[rule]
         if self.length < shortest - 1e-9:
             raise DeviceError(f"{self.name}: length {self.length} um is under {shortest} um ({rule})")
         if self.finger_width < MINIMUM_FINGER - 1e-9:

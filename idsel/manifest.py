@@ -9,7 +9,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from idsel.characterise.function import Function, FunctionError
 from idsel.devices import Device, DeviceError
+from idsel.kit import KitError
 from idsel.netlist import NetlistError, value
 
 MANIFEST = Path("cells") / "library.toml"
@@ -27,7 +29,7 @@ LEF_CLASSES = {
     "fill":       ("CORE SPACER",),
 }
 
-CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "pins", "devices", "ff"}
+CELL_KEYS   = {"generator", "sites", "role", "lef_class", "drive", "pins", "devices", "ff", "clock_pairs"}
 FF_KEYS     = {"clocked_on", "next_state"}
 PIN_KEYS    = {"name", "direction", "use", "function"}
 DEVICE_KEYS = {"name", "type", "w", "l", "fingers"}
@@ -58,6 +60,7 @@ class Cell:
     pins:       tuple = ()
     devices:    dict  = field(default_factory=dict)
     ff:         dict  = field(default_factory=dict)
+    clock_pairs: tuple = ()
 
     @property
     def ports(self):
@@ -194,7 +197,8 @@ def _cell(name, table):
         raise ManifestError(f"{name}: a device is listed twice")
     if outputs and not devices:
         raise ManifestError(f"{name}: a cell with outputs lists its devices")
-    return Cell(name, generator, sites, role, lef_class, drive, pins, devices, _ff(name, role, table, pins))
+    return Cell(name, generator, sites, role, lef_class, drive, pins, devices, _ff(name, role, table, pins),
+                _clock_pairs(name, role, table, pins))
 
 
 def _ff(name, role, table, pins):
@@ -211,11 +215,40 @@ def _ff(name, role, table, pins):
     clock = _need(f"{name}: ff", ff, "clocked_on", str)
     if clock not in inputs:
         raise ManifestError(f"{name}: ff clocked_on {clock} is not an input pin")
-    _need(f"{name}: ff", ff, "next_state", str)
+    next_state = _need(f"{name}: ff", ff, "next_state", str)
+    try:
+        named = Function(next_state).pins
+    except FunctionError as error:
+        raise ManifestError(f"{name}: ff next_state does not read: {error}") from None
+    for pin in named:
+        if pin not in inputs or pin == clock:
+            raise ManifestError(f"{name}: ff next_state names {pin}, which is not a data input pin")
     outputs = [pin for pin in pins if pin.direction == "output"]
     if any(pin.function not in ("IQ", "IQN") for pin in outputs):
         raise ManifestError(f"{name}: the outputs of a sequential cell are IQ or IQN")
     return dict(ff)
+
+
+def _clock_pairs(name, role, table, pins):
+    """The internal nets of a flip-flop that switch in opposite senses with the clock."""
+    if role != "sequential":
+        if "clock_pairs" in table:
+            raise ManifestError(f"{name}: only a sequential cell has clock_pairs")
+        return ()
+    pairs = table.get("clock_pairs")
+    if not isinstance(pairs, list) or not pairs:
+        raise ManifestError(f"{name}: a sequential cell lists its complementary clock nets in clock_pairs")
+    pin_names = {pin.name.lower() for pin in pins}
+    found = []
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) and net for net in pair)
+                or pair[0].lower() == pair[1].lower()):
+            raise ManifestError(f"{name}: clock pair {pair!r} is not two different net names")
+        for net in pair:
+            if net.lower() in pin_names:
+                raise ManifestError(f"{name}: clock pair net {net} is a pin, not an internal net")
+        found.append(tuple(pair))
+    return tuple(found)
 
 
 def load(path=MANIFEST):
@@ -245,6 +278,9 @@ def schematic_faults(cell, schematic):
                       f"the manifest's {' '.join(cell.ports)}")
     transistors = {instance.name: instance for instance in schematic.instances
                    if instance.model.startswith("sg13_")}
+    nets = {node for instance in transistors.values() for node in instance.nodes}
+    for net in sorted({net for pair in cell.clock_pairs for net in pair} - nets):
+        faults.append(f"{cell.name}: the schematic has no clock net {net}")
     for name in sorted(set(cell.devices) - set(transistors)):
         faults.append(f"{cell.name}: the schematic has no device {name}")
     for name in sorted(set(transistors) - set(cell.devices)):
@@ -304,7 +340,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         cells = load(arguments.manifest)
-    except ManifestError as error:
+    except (ManifestError, KitError) as error:
         print(f"idsel.manifest: {error}", file=sys.stderr)
         return 1
     print(" ".join(cells))

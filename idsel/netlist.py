@@ -131,3 +131,19 @@ def subcircuit_with_ports(path, cell, ports):
     if list(found.ports) != list(ports):
         raise NetlistError(f"{path}: ports {' '.join(found.ports)} are not the manifest's {' '.join(ports)}")
     return found
+
+
+def coupling(found, first, second):
+    """The capacitance in farads between two nets of a subcircuit, both of which must be in it."""
+    nets = {node.lower() for instance in found.instances for node in instance.nodes}
+    nets |= {port.lower() for port in found.ports}
+    for net in (first, second):
+        if net.lower() not in nets:
+            raise NetlistError(f"subcircuit {found.name} has no net {net}")
+    pair = {first.lower(), second.lower()}
+    total = 0.0
+    for instance in found.instances:
+        if instance.name[0].lower() == "c" and len(instance.nodes) == 2 and \
+                {node.lower() for node in instance.nodes} == pair:
+            total += value(instance.parameters.get("c", instance.model))
+    return total

@@ -16,6 +16,10 @@ METAL1_PITCH = 0.42
 METAL2_PITCH = 0.48
 GRID         = 0.005
 
+# Complementary clocks switch in opposite senses, so their coupling counts
+# about twice in the clock's delay and energy (design review X1).
+CLOCK_COUPLING = 1.0e-15
+
 
 # ----------------------------------------------------------------------
 # Template

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from idsel.characterise.grid import SPECIFY_LOAD, SPECIFY_SLEW
 from idsel.files import replacing
+from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
 
 GENERATOR    = "python -m idsel.verilog fill"
@@ -221,6 +222,14 @@ def specify(cell, text, liberty, timing):
     ends = [index for index, line in enumerate(lines) if line.strip() == "endmodule"]
     if len(ends) != 1:
         raise VerilogError(f"{cell.name}: the model has {len(ends)} endmodule lines, not one")
+    if cell.role == "sequential":
+        delays_read = {f"{timing['clock']} to {timing['output']}": (timing["rise"], timing["fall"])}
+    else:
+        delays_read = {f"{source} to {target}": pair for (source, target), pair in timing.items()}
+    for path, pair in delays_read.items():
+        if any(value < 0 for value in pair):
+            raise VerilogError(f"{cell.name}: {liberty} gives the path {path} a negative delay "
+                               f"({pair[0]:g}, {pair[1]:g} ns)")
     block = ["", f"  {BEGIN}{liberty}", "  specify"]
     if cell.role == "sequential":
         block += [f"    (posedge {timing['clock']} => ({timing['output']} +: {timing['data']})) = "
@@ -278,7 +287,7 @@ def main(argv=None):
             check(cells)
         else:
             fill(cells, arguments.liberty, arguments.output)
-    except (ManifestError, VerilogError) as error:
+    except (KitError, ManifestError, VerilogError) as error:
         print(f"idsel.verilog: {error}", file=sys.stderr)
         return 1
     if arguments.action == "check":

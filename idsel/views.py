@@ -10,12 +10,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-from idsel.characterise.liberty import GENERATOR
+from idsel.characterise import corners
+from idsel.characterise.__main__ import RESULTS, liberty_text
+from idsel.characterise.combinational import CharacteriseError
+from idsel.characterise.corners import CornerError
+from idsel.characterise.liberty import GENERATOR, LibertyError
 from idsel.files import replacing
+from idsel.kit import KitError
 from idsel.lef import GENERATED, SITE, site_lef
 from idsel.manifest import ManifestError, load
-from idsel.netlist import NetlistError, subcircuit
-from idsel.template import TEMPLATE
+from idsel.netlist import NetlistError, coupling, subcircuit_with_ports
+from idsel.template import CLOCK_COUPLING, TEMPLATE
 from idsel.verilog import VerilogError, check
 
 HEADER = GENERATED.split("{source}")[0]
@@ -87,8 +92,25 @@ def liberty_whole(path):
     return path
 
 
-def install_lib(paths, committed=Path("lib")):
-    return _install([liberty_whole(path) for path in paths], committed)
+def liberty_written(path, results=RESULTS, specification=corners.SPECIFICATION, manifest=None):
+    """A whole built Liberty file whose text is what the characteriser writes from its results."""
+    path = liberty_whole(path)
+    known = {corner.liberty.name: corner for corner in corners.load(specification).values()}
+    if path.name not in known:
+        raise ViewError(f"built Liberty {path} is the file of no corner of the specification")
+    try:
+        expected = liberty_text(known[path.name], results, manifest)
+    except (CharacteriseError, LibertyError, ManifestError) as error:
+        raise ViewError(f"built Liberty {path}: {error}") from None
+    if path.read_text(encoding="utf-8", errors="replace") != expected:
+        raise ViewError(f"built Liberty {path} is not what the characteriser writes from {results}; "
+                        f"run make lib")
+    return path
+
+
+def install_lib(paths, committed=Path("lib"), results=RESULTS, specification=corners.SPECIFICATION,
+                manifest=None):
+    return _install([liberty_written(path, results, specification, manifest) for path in paths], committed)
 
 
 def install_verilog(cells, built=Path("build/verilog"), committed=Path("cells")):
@@ -100,17 +122,38 @@ def install_verilog(cells, built=Path("build/verilog"), committed=Path("cells"))
     return _install([Path(built) / f"{name}.v" for name in cells], committed)
 
 
-def check_extracted(cells, folder=Path("build/extracted")):
-    """Every cell has the netlist that signoff extract writes, with its subcircuit whole."""
+def check_extracted(cells, folder=Path("build/extracted"), manifest=None):
+    """Every cell has the netlist that signoff extract writes, whole and with the manifest's ports in order."""
+    library = load(manifest) if manifest else load()
     for name in cells:
+        if name not in library:
+            raise ViewError(f"unknown cell {name}")
         path = folder / f"{name}.spice"
         if not path.is_file():
             raise ViewError(f"{name}: missing extracted netlist {path}; run signoff extract")
         try:
-            subcircuit(path, name)
+            found = subcircuit_with_ports(path, name, library[name].ports)
         except NetlistError as error:
             raise ViewError(f"{name}: {error}") from None
+        faults = clock_coupling_faults(library[name], found)
+        if faults:
+            raise ViewError(f"{path}: " + "; ".join(faults))
     return True
+
+
+def clock_coupling_faults(cell, found, limit=CLOCK_COUPLING):
+    """Each complementary clock pair of cell whose extracted coupling passes the limit."""
+    faults = []
+    for first, second in cell.clock_pairs:
+        try:
+            value = coupling(found, first, second)
+        except NetlistError as error:
+            faults.append(f"{cell.name}: {error}")
+            continue
+        if value > limit:
+            faults.append(f"{cell.name}: {first} and {second} couple {value * 1e15:.3f} fF, "
+                          f"over the {limit * 1e15:g} fF of the row template")
+    return faults
 
 
 def main(argv=None):
@@ -128,7 +171,7 @@ def main(argv=None):
         else:
             check_extracted(arguments.names)
             print(f"extracted netlists of {len(arguments.names)} cells")
-    except (ViewError, ManifestError) as error:
+    except (ViewError, ManifestError, CornerError, KitError) as error:
         print(f"idsel.views: {error}", file=sys.stderr)
         return 1
     return 0

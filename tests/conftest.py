@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from idsel.build import build_cell
+from idsel.lef import main as write_lef
 from idsel.manifest import load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -33,3 +34,13 @@ def built(tmp_path_factory):
     for name in LIBRARY:
         build_cell(name, root)
     return root
+
+
+@pytest.fixture(scope="session")
+def written(built, tmp_path_factory):
+    """The LEF of every built cell, written once."""
+    folder = tmp_path_factory.mktemp("lef")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(built)
+        assert write_lef([*LIBRARY, "--out", str(folder)]) == 0
+    return folder

@@ -18,8 +18,12 @@ macros = {}
 for library in database.getLibs():
     for master in library.getMasters():
         macros[master.getName()] = {
-            "class": master.getType(),
-            "size":  [master.getWidth(), master.getHeight()],
-            "pins":  [[term.getName(), term.getIoType(), term.getSigType()] for term in master.getMTerms()],
+            "class":  master.getType(),
+            "size":   [master.getWidth(), master.getHeight()],
+            "dbu":    library.getDbUnitsPerMicron(),
+            "pins":   [[term.getName(), term.getIoType(), term.getSigType()] for term in master.getMTerms()],
+            "shapes": {term.getName(): [[box.getTechLayer().getName(), box.xMin(), box.yMin(), box.xMax(), box.yMax()]
+                                        for pin in term.getMPins() for box in pin.getGeometry()]
+                       for term in master.getMTerms()},
         }
 print("MACROS " + json.dumps(macros))

@@ -2,7 +2,9 @@
 # test_characterise.py  Characteriser runs, tables and bad input
 # ----------------------------------------------------------------------
 
+import fcntl
 import filecmp
+import os
 from pathlib import Path
 
 import pytest
@@ -16,6 +18,7 @@ from idsel.characterise.function import Function, FunctionError
 from idsel.characterise.grid import SLEWS, loads
 from idsel.characterise.liberty import LibertyError, library
 from idsel.characterise.ngspice import SimulationError
+from idsel.characterise.run import Runner
 from idsel.manifest import Cell, Pin
 
 FIXTURES      = REPOSITORY / "tests" / "fixtures"
@@ -175,16 +178,51 @@ def test_a_missing_grid_point_fails():
         combinational.table(_rows((3, 0.04)), lambda measured, load: measured["delay_1"], INVERTER)
 
 
+def inverter_figures(rows=7):
+    return {"leakage": [{"when": "!A", "power": 1.0}, {"when": "A", "power": 2.0}],
+            "pins": {"A": {"rise_capacitance": 0.004, "fall_capacitance": 0.004,
+                           "rise_capacitance_range": [0.004, 0.004],
+                           "fall_capacitance_range": [0.004, 0.004]}},
+            "arcs": [{"output": "Y", "pin": "A", "sense": "negative_unate", "when": "",
+                      **{kind: [[0.1] * 7 for _ in range(rows)]
+                         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                      "rise_power", "fall_power")}}]}
+
+
 def test_liberty_refuses_a_short_table():
-    figures = {"leakage": [{"when": "!A", "power": 1.0}],
-               "pins": {"A": {"rise_capacitance": 0.004, "fall_capacitance": 0.004,
-                              "rise_capacitance_range": [0.004, 0.004],
-                              "fall_capacitance_range": [0.004, 0.004]}},
-               "arcs": [{"output": "Y", "pin": "A", "sense": "negative_unate", "when": "",
-                         **{kind: [[0.1] * 7] * 6 for kind in ("cell_rise", "rise_transition", "cell_fall",
-                                                                "fall_transition", "rise_power", "fall_power")}}]}
     with pytest.raises(LibertyError, match="table is not 7 by 7"):
-        library(CORNERS["typ"], [INVERTER], {"idsel_inv_1": figures})
+        library(CORNERS["typ"], [INVERTER], {"idsel_inv_1": inverter_figures(rows=6)})
+
+
+def _changed(path, value):
+    figures = inverter_figures()
+    place = figures
+    for key in path[:-1]:
+        place = place[key]
+    place[path[-1]] = value
+    return figures
+
+
+@pytest.mark.parametrize("path, value, fault", [
+    pytest.param(("arcs", 0, "cell_rise", 3, 4), -0.001, "cell_rise table holds -0.001",   id="negative delay"),
+    pytest.param(("arcs", 0, "fall_transition", 0, 6), -1e-6, "fall_transition table holds -1e-06",
+                 id="negative transition"),
+    pytest.param(("arcs", 0, "cell_fall", 6, 0), float("nan"), "holds nan, not a finite",  id="NaN delay"),
+    pytest.param(("arcs", 0, "rise_power", 2, 2), float("inf"), "holds inf, not a finite", id="infinite energy"),
+    pytest.param(("pins", "A", "fall_capacitance"), -0.004, "capacitance of pin A holds -0.004",
+                 id="negative capacitance"),
+    pytest.param(("pins", "A", "rise_capacitance_range", 0), float("nan"), "pin A holds nan",
+                 id="NaN capacitance range"),
+    pytest.param(("leakage", 1, "power"), float("nan"), "leakage power holds nan",  id="NaN leakage"),
+])
+def test_liberty_refuses_a_value_that_cannot_be(path, value, fault):
+    with pytest.raises(LibertyError, match=f"^idsel_inv_1: .*{fault}"):
+        library(CORNERS["typ"], [INVERTER], {"idsel_inv_1": _changed(path, value)})
+
+
+def test_liberty_keeps_a_negative_energy():
+    text = library(CORNERS["typ"], [INVERTER], {"idsel_inv_1": _changed(("arcs", 0, "fall_power", 0, 0), -0.002)})
+    assert '"-0.002, 0.1, 0.1' in text
 
 
 def test_liberty_needs_every_cell_with_arcs():
@@ -197,10 +235,10 @@ def test_liberty_needs_every_cell_with_arcs():
 # ----------------------------------------------------------------------
 
 class Unsettled:
-    """A stand-in for the pool whose output settles where settles(extra time) is true."""
+    """A stand-in for the pool whose output ends offset(extra time, round) volts from its rail."""
 
-    def __init__(self, settles):
-        self.settles = settles
+    def __init__(self, offset):
+        self.offset = offset
         self.calls = 0
 
     def __call__(self, groups):
@@ -213,8 +251,8 @@ class Unsettled:
                 index = int(name.split("_")[0][1:])
                 window = int(name[-1])
                 if "settled" in name:
-                    settled = self.settles(extras[index])
-                    values[name] = (0.0 if window == 1 else 3.3) + (0.0 if settled else 0.1)
+                    offset = self.offset(extras[index], self.calls)
+                    values[name] = offset if window == 1 else 3.3 - offset
                 else:
                     values[name] = 1e-10
             found[group.key] = values
@@ -237,7 +275,7 @@ def test_an_unsettled_point_is_run_again_with_more_time(marked):
     context = Context(INVERTER, CORNERS["typ"], FIXTURES / "idsel_inv_1.spice", 10e-12)
     arc = combinational.arcs(INVERTER)[0]
     heaviest = combinational.extra_time(loads(1)[-1])
-    run = Unsettled(lambda extra: extra < heaviest or extra >= 2 * heaviest)
+    run = Unsettled(lambda extra, _: 0.0 if extra < heaviest or extra >= 2 * heaviest else 0.1)
     rows, _ = combinational.run_grids(context, [(arc, ())], run)
     assert run.calls == 2
     assert len(rows[(arc, ())]) == 49
@@ -247,8 +285,26 @@ def test_an_unsettled_point_is_run_again_with_more_time(marked):
 def test_an_output_that_never_settles_fails(marked):
     context = Context(INVERTER, CORNERS["typ"], FIXTURES / "idsel_inv_1.spice", 10e-12)
     arc = combinational.arcs(INVERTER)[0]
+    run = Unsettled(lambda _, round: 0.1 / 2 ** round)
     with pytest.raises(CharacteriseError, match="the output never settles"):
-        combinational.run_grids(context, [(arc, ())], Unsettled(lambda extra: False))
+        combinational.run_grids(context, [(arc, ())], run)
+    assert run.calls == 5
+
+
+# A point at a static offset fails at its first retry; 10 % is where the
+# offset must have shrunk by.
+@pytest.mark.parametrize("ratio, calls, fault", [
+    pytest.param(1.0,  2, "Y stays 100.0 mV from its rail after twice the time", id="static"),
+    pytest.param(0.91, 2, "Y stays 91.0 mV from its rail after twice the time",  id="shrinks 9 %"),
+    pytest.param(0.89, 5, "the output never settles",                           id="shrinks 11 %"),
+])
+def test_an_output_at_a_static_offset_fails_at_once(marked, ratio, calls, fault):
+    context = Context(INVERTER, CORNERS["typ"], FIXTURES / "idsel_inv_1.spice", 10e-12)
+    arc = combinational.arcs(INVERTER)[0]
+    run = Unsettled(lambda _, round: 0.1 * ratio ** (round - 1))
+    with pytest.raises(CharacteriseError, match=fault):
+        combinational.run_grids(context, [(arc, ())], run)
+    assert run.calls == calls
 
 
 # ----------------------------------------------------------------------
@@ -290,6 +346,30 @@ def test_the_command_refuses(capsys, monkeypatch, arguments, fault):
     monkeypatch.chdir(REPOSITORY)
     assert main(arguments) == 1
     assert fault in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_workers_under_one_are_refused_in_one_line(capsys, monkeypatch, workers):
+    monkeypatch.chdir(REPOSITORY)
+    assert main(["cell", "idsel_inv_1", "typ", "--workers", workers]) == 1
+    assert capsys.readouterr().err == f"idsel.characterise: --workers must be 1 or more, not {workers}\n"
+
+
+def test_the_default_workers_are_the_cpus_the_process_may_use(tmp_path, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3, 5})
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert Runner(tmp_path).workers == 3
+
+
+def test_a_second_run_of_one_cell_and_corner_is_refused(tmp_path):
+    lock_path = tmp_path / "runs" / "typ" / "idsel_inv_1.lock"
+    lock_path.parent.mkdir(parents=True)
+    with open(lock_path, "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(CharacteriseError, match="another characterisation runs in .*runs/typ/idsel_inv_1$"):
+            characterise_cell("idsel_inv_1", "typ", 1, extracted=FIXTURES, results=tmp_path / "results",
+                              runs=tmp_path / "runs", specification=SPECIFICATION)
+    assert not (tmp_path / "results").exists()
 
 
 def test_a_missing_netlist_fails(tmp_path, capsys, monkeypatch):

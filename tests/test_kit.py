@@ -2,8 +2,13 @@
 # test_kit.py  Layout rules read from the kit by name
 # ----------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+
 import pytest
 
+from conftest import REPOSITORY
 from idsel.kit import RULES, TECHNOLOGY, KitError
 
 
@@ -58,3 +63,21 @@ def test_rule_that_is_not_a_number_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, '{"techParams": {"M1_e": "0.22"}}')))
     with pytest.raises(KitError, match="gives no value for rule M1.e"):
         RULES["M1.e"]
+
+
+# ----------------------------------------------------------------------
+# A missing kit seen by the commands
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("module, arguments", [
+    ("idsel.build",          ["idsel_dff_1"]),
+    ("idsel.characterise",   ["cell", "idsel_dff_1", "typ"]),
+    ("idsel.verilog",        ["check", "idsel_dff_1"]),
+    ("idsel.manifest",       ["cells"]),
+])
+def test_a_missing_kit_is_named_without_a_cell(tmp_path, module, arguments):
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=REPOSITORY, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == (f"{module}: the ihp-sg13g2 kit has no {TECHNOLOGY} under {tmp_path / 'nokit'}\n")

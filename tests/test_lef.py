@@ -103,7 +103,7 @@ def delete_boundary(layout, top):
 
 def test_inverter_abstract(built, tmp_path):
     found = macro(tmp_path, "idsel_inv_1", lef_of(built, "idsel_inv_1"))
-    assert found == {
+    assert {key: found[key] for key in ("class", "size", "pins")} == {
         "class": "CORE",
         "size":  [1440, 5040],
         "pins":  [["A",   "INPUT",  "SIGNAL"],
@@ -120,7 +120,7 @@ def test_inverter_abstract(built, tmp_path):
 ])
 def test_class_of_cells_without_logic(built, tmp_path, cell, kind, width):
     found = macro(tmp_path, cell, lef_of(built, cell))
-    assert found == {"class": kind, "size": [width, 5040],
+    assert {key: found[key] for key in ("class", "size", "pins")} == {"class": kind, "size": [width, 5040],
                      "pins": [["VDD", "INOUT", "POWER"], ["VSS", "INOUT", "GROUND"]]}
 
 

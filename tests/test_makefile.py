@@ -5,6 +5,8 @@
 import os
 import subprocess
 
+import pytest
+
 from conftest import REPOSITORY
 
 
@@ -55,4 +57,17 @@ def test_empty_pending_list_passes(tmp_path):
 
 def test_missing_pending_list_fails(tmp_path):
     result = make("pending", f"PENDING={tmp_path / 'pending'}", dry=False)
+    assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------
+# Reports through tee
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("target, prerequisite", [
+    ("shift",          "build/extracted/idsel_dff_1.spice"),
+    ("study-timestep", "build/extracted/idsel_inv_1.spice"),
+])
+def test_a_failed_report_fails_through_tee(target, prerequisite):
+    result = make(target, "PYTHON=false", "-o", prerequisite, "-o", "build/venv/installed", dry=False)
     assert result.returncode != 0

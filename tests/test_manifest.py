@@ -41,6 +41,7 @@ def test_committed_manifest():
     flip_flop = LIBRARY["idsel_dff_1"]
     assert (flip_flop.role, flip_flop.ff) == ("sequential", {"clocked_on": "CLK", "next_state": "D"})
     assert flip_flop.pin("Q").function == "IQ"
+    assert flip_flop.clock_pairs == (("CK", "CKB"),)
 
 
 BROKEN = [
@@ -156,6 +157,14 @@ def test_schematic_fault_is_named(tmp_path, change, fault):
     assert change[0] in SCHEMATIC
     path.write_text(SCHEMATIC.replace(*change))
     assert schematic_faults(LIBRARY["idsel_inv_1"], subcircuit(path, "idsel_inv_1")) == [fault]
+
+
+def test_a_clock_net_missing_from_the_schematic_is_named(tmp_path):
+    path = tmp_path / "idsel_dff_1.spice"
+    text = (REPOSITORY / "cells" / "idsel_dff_1.spice").read_text()
+    path.write_text(text.replace(" CKB ", " CLKB "))
+    assert schematic_faults(LIBRARY["idsel_dff_1"], subcircuit(path, "idsel_dff_1")) == [
+        "idsel_dff_1: the schematic has no clock net CKB"]
 
 
 # ----------------------------------------------------------------------

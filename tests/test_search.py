@@ -8,11 +8,16 @@ from conftest import LIBRARY, REPOSITORY
 from idsel.characterise import corners, search, sequential
 from idsel.characterise.combinational import CharacteriseError, Context
 from idsel.characterise.grid import CONSTRAINT_SLEWS
-from idsel.characterise.search import TOLERANCE, SearchError, coarse, warm
+from idsel.characterise.search import SearchError, coarse, warm
 
-PS    = 1e-12
-FLOP  = sequential.flop(LIBRARY["idsel_dff_1"])
-TYP   = corners.load(REPOSITORY / "signoff" / "idsel.limits.toml")["typ"]
+PS        = 1e-12
+FLOP      = sequential.flop(LIBRARY["idsel_dff_1"])
+TYP       = corners.load(REPOSITORY / "signoff" / "idsel.limits.toml")["typ"]
+TOLERANCE = 0.25 * PS
+
+# The times of a table run are rebuilt from its waveform points, which
+# costs up to a femtosecond of rounding.
+ROUNDING = 1e-15
 
 
 def threshold(root):
@@ -25,8 +30,14 @@ def saturating(root):
     return lambda x: max(-1.0, min(1.0, (x - root) / (30 * PS)))
 
 
+def closed(points, answer, slack=0.0):
+    """A failing run lies within 0.25 ps before the answer, so the search closed its bracket that far."""
+    failing = max(x for x, margin in points if margin < 0)
+    return answer - failing <= TOLERANCE + slack
+
+
 def within(found, root):
-    return root <= found.answer <= root + TOLERANCE
+    return root <= found.answer <= root + TOLERANCE and closed(found.points, found.answer)
 
 
 # ----------------------------------------------------------------------
@@ -120,7 +131,7 @@ def truth(kind, data_slew, clock_slew):
             + 40 * data_slew) * PS
 
 
-def fake_margins(kind):
+def fake_margins(kind, runs):
     """A margin run that reads the data and clock times from the points, as the cell would see them."""
     def margin(session, context, flop, clock_points, data_points, at, end, rising):
         clock_time = (clock_points[-2][0] + clock_points[-1][0]) / 2
@@ -128,21 +139,25 @@ def fake_margins(kind):
         clock_slew = round((clock_points[-1][0] - clock_points[-2][0]) * 0.6e9, 6)
         data_slew = round((data_points[-1][0] - data_points[-2][0]) * 0.6e9, 6)
         x = clock_time - data_time if kind == "setup" else data_time - clock_time
-        return x - truth(kind, data_slew, clock_slew)
+        value = x - truth(kind, data_slew, clock_slew)
+        runs.setdefault((data_slew, clock_slew), []).append((x, value))
+        return value
     return margin
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_a_table_with_150_ps_steps_is_found(monkeypatch, kind):
-    monkeypatch.setattr(sequential, "margin_run", fake_margins(kind))
+    runs = {}
+    monkeypatch.setattr(sequential, "margin_run", fake_margins(kind, runs))
     context = Context(FLOP.cell, TYP, None, 10 * PS)
     refs = {slew: {"rise": 400 * PS, "fall": 420 * PS} for slew in CONSTRAINT_SLEWS}
     answer = sequential.constraint_work(context, FLOP, kind, "rise", refs)(None)
     for i, data_slew in enumerate(CONSTRAINT_SLEWS):
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
-            expected = truth(kind, data_slew, clock_slew) * 1e9
-            # one femtosecond for the rounding of the times
-            assert expected - 1e-6 <= answer["values"][i][j] <= expected + TOLERANCE * 1e9 + 1e-6
+            expected = truth(kind, data_slew, clock_slew)
+            found = answer["values"][i][j] * 1e-9
+            assert expected - ROUNDING <= found <= expected + TOLERANCE + ROUNDING
+            assert closed(runs[(data_slew, clock_slew)], found, ROUNDING)
 
 
 @pytest.mark.parametrize("margin, fault", [

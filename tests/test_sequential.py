@@ -44,8 +44,28 @@ MANIFEST = (REPOSITORY / "cells" / "library.toml").read_text()
 
 
 @pytest.mark.parametrize("edit, fault", [
-    pytest.param(lambda text: text.replace('ff        = { clocked_on = "CLK", next_state = "D" }\n', ""),
+    pytest.param(lambda text: text.replace('ff          = { clocked_on = "CLK", next_state = "D" }\n', ""),
                  "a sequential cell needs an ff table", id="no ff"),
+    pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "Q" }'),
+                 "ff next_state names Q, which is not a data input pin", id="next state of the output"),
+    pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "D&CLK" }'),
+                 "ff next_state names CLK, which is not a data input pin", id="next state of the clock"),
+    pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "(S&D1)|(!S&D0)" }'),
+                 "ff next_state names D0, which is not a data input pin", id="next state of missing pins"),
+    pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "D&" }'),
+                 "ff next_state does not read", id="next state garbled"),
+    pytest.param(lambda text: text.replace('clock_pairs = [["CK", "CKB"]]\n', ""),
+                 "a sequential cell lists its complementary clock nets in clock_pairs", id="no clock pairs"),
+    pytest.param(lambda text: text.replace('clock_pairs = [["CK", "CKB"]]', 'clock_pairs = [["CK", "ck"]]'),
+                 r"clock pair \['CK', 'ck'\] is not two different net names", id="one net twice"),
+    pytest.param(lambda text: text.replace('clock_pairs = [["CK", "CKB"]]', 'clock_pairs = [["CK"]]'),
+                 r"clock pair \['CK'\] is not two different net names", id="one net"),
+    pytest.param(lambda text: text.replace('clock_pairs = [["CK", "CKB"]]', 'clock_pairs = [["CLK", "CKB"]]'),
+                 "clock pair net CLK is a pin, not an internal net", id="pair of a pin"),
+    pytest.param(lambda text: text.replace('role      = "logic"\nlef_class = "CORE"\ndrive     = 1\n',
+                                           'role      = "logic"\nlef_class = "CORE"\ndrive     = 1\n'
+                                           'clock_pairs = [["A", "B"]]\n', 1),
+                 "only a sequential cell has clock_pairs", id="clock pairs on logic"),
     pytest.param(lambda text: text.replace('clocked_on = "CLK"', 'clocked_on = "Q"'),
                  "clocked_on Q is not an input pin", id="clock is an output"),
     pytest.param(lambda text: text.replace('next_state = "D" }', 'next_state = "D", clear = "R" }'),
@@ -172,6 +192,26 @@ def test_constraints_are_the_same_for_any_number_of_workers(prepared, tmp_path, 
 
 
 # ----------------------------------------------------------------------
+# Pulse width
+# ----------------------------------------------------------------------
+
+LONGER  = {"high": [0.259, 0.350, 0.886], "low": [0.201, 0.299, 0.746]}
+SHORTER = {"high": [0.188, 0.297, 0.702], "low": [0.148, 0.240, 0.611]}
+
+
+@pytest.mark.parametrize("longer", [(1, 1, 1), (0, 0, 0), (1, 0, 1)],
+                         ids=["storing 1 longer", "storing 0 longer", "alternating"])
+def test_each_clock_level_takes_the_longer_stored_value(longer):
+    answers = {}
+    for level in ("high", "low"):
+        for stored in (1, 0):
+            values = [LONGER[level][index] if each == stored else SHORTER[level][index]
+                      for index, each in enumerate(longer)]
+            answers[f"pulse_{level}_{stored}"] = {"values": values, "runs": [1] * len(values)}
+    assert sequential.pulse_widths(answers) == LONGER
+
+
+# ----------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------
 
@@ -211,6 +251,29 @@ def test_the_liberty_of_a_flip_flop_names_its_storage():
                  "rise_constraint table is not 3 by 3", id="short table"),
 ])
 def test_a_flip_flop_missing_a_figure_fails(edit, fault):
+    found = figures()
+    edit(found)
+    with pytest.raises(LibertyError, match=fault):
+        sequential_cell(CELL, found)
+
+
+def test_a_negative_setup_or_hold_is_kept():
+    found = figures()
+    found["constraints"][1]["fall_constraint"] = [[-0.031, -0.02, 0.01]] * 3
+    found["constraints"][0]["rise_constraint"] = [[-0.2, 0.0, 0.2]] * 3
+    text = "\n".join(sequential_cell(CELL, found))
+    assert '"-0.031, -0.02, 0.01"' in text and '"-0.2, 0, 0.2"' in text
+
+
+@pytest.mark.parametrize("edit, fault", [
+    pytest.param(lambda found: found["pulse"]["low"].__setitem__(1, -0.01), "holds -0.01, which cannot be negative",
+                 id="negative pulse width"),
+    pytest.param(lambda found: found["arcs"][0].update(cell_rise=[[-0.1] * 7] * 7), "cell_rise table holds -0.1",
+                 id="negative clock to output"),
+    pytest.param(lambda found: found["constraints"][0].update(rise_constraint=[[float("nan")] * 3] * 3),
+                 "holds nan", id="NaN setup"),
+])
+def test_a_flip_flop_figure_that_cannot_be_fails(edit, fault):
     found = figures()
     edit(found)
     with pytest.raises(LibertyError, match=fault):

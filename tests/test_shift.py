@@ -8,7 +8,7 @@ from conftest import CASES, LIBRARY, REPOSITORY
 from idsel.characterise import corners, decks, ngspice, sequential, shift
 from idsel.characterise.combinational import Context
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, ramp
-from idsel.characterise.shift import ShiftError, judge, least, limit
+from idsel.characterise.shift import ShiftError, judge, least, least_edge, limit
 
 PS        = 1e-12
 CELL      = LIBRARY["idsel_dff_1"]
@@ -61,6 +61,14 @@ def test_no_figure_fails():
         least({"fast": {}})
 
 
+@pytest.mark.parametrize("rise, fall", [
+    ({"clock_to_q_ps": 491.2, "hold_ps": 40.7}, {"clock_to_q_ps": 496.0, "hold_ps": 113.4}),
+    ({"clock_to_q_ps": 496.0, "hold_ps": 113.4}, {"clock_to_q_ps": 491.2, "hold_ps": 40.7}),
+], ids=["rise leaves more", "fall leaves more"])
+def test_a_slew_keeps_the_edge_that_leaves_the_least_shift(rise, fall):
+    assert least_edge({"rise": rise, "fall": fall}) == pytest.approx(382.6, abs=1e-9)
+
+
 @pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER"])
 def test_a_bench_without_its_corner_fails(missing):
     environment = {"SIGNOFF_CORNER": "typ", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
@@ -109,7 +117,8 @@ def test_the_shift_is_the_skew_at_which_the_pair_starts_to_fail(tmp_path, monkey
     flop = sequential.flop(CELL)
     found = shift.shifts(context, tmp_path / "shift")[CONSTRAINT_SLEWS[0]]
     rising = found["rise"]["clock_to_q_ps"] - found["rise"]["hold_ps"]
-    assert found["shift_ps"] <= rising
+    falling = found["fall"]["clock_to_q_ps"] - found["fall"]["hold_ps"]
+    assert found["shift_ps"] == min(rising, falling)
 
     # The capture stores 0 over 1, so its output falls; the launch rises.
     nodes, states = sequential.prepare(context, flop, lambda groups: {

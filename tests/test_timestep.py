@@ -4,7 +4,7 @@
 
 import pytest
 
-from idsel.characterise.timestep import DELAYS, StudyError, greatest_difference
+from idsel.characterise.timestep import DELAYS, StudyError, greatest_difference, main
 
 
 def figures(rise, fall):
@@ -41,3 +41,9 @@ def test_tables_of_other_shapes_fail():
 def test_no_arc_fails():
     with pytest.raises(StudyError):
         greatest_difference({"arcs": []}, {"arcs": []}, DELAYS)
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_workers_under_one_are_refused_in_one_line(capsys, workers):
+    assert main(["idsel_inv_1", "--workers", workers]) == 1
+    assert capsys.readouterr().err == f"idsel.characterise.timestep: --workers must be 1 or more, not {workers}\n"

@@ -179,6 +179,23 @@ def test_filled_flip_flop_has_clock_to_q_and_the_larger_constraints(tmp_path):
             "  endspecify\n") in (tmp_path / "idsel_dff_1.v").read_text()
 
 
+def test_a_negative_delay_is_refused(tmp_path):
+    edited = liberty(tmp_path, lambda text: text.replace("0.1234", "-0.1234"))
+    with pytest.raises(VerilogError, match=r"idsel_inv_1: edited.lib gives the path A to Y a negative delay "
+                                           r"\(-0.1234, 0.0986 ns\)"):
+        fill([INVERTER], edited, tmp_path / "verilog", REPOSITORY / "cells")
+    assert not (tmp_path / "verilog" / "idsel_inv_1.v").exists()
+
+
+def test_a_negative_hold_is_written(tmp_path):
+    fill([FLIP_FLOP], REGISTER, tmp_path, REPOSITORY / "cells")
+    assert "$setuphold(posedge CLK, D, 0.070, 0.002);" in (tmp_path / "idsel_dff_1.v").read_text()
+    path = tmp_path / "negative.lib"
+    path.write_text(REGISTER.read_text().replace('"0.002, 0.002, 0.002"', '"-0.002, -0.002, -0.002"'))
+    fill([FLIP_FLOP], path, tmp_path / "negative", REPOSITORY / "cells")
+    assert "$setuphold(posedge CLK, D, 0.070, -0.002);" in (tmp_path / "negative" / "idsel_dff_1.v").read_text()
+
+
 def without_hold(text):
     start = text.index("        timing_type : hold_rising;")
     start = text.rindex("      timing () {", 0, start)

@@ -2,10 +2,12 @@
 # inv.py  Inverter of one PMOS and one NMOS finger
 # ----------------------------------------------------------------------
 
+import math
+
 from idsel.devices import generate
 from idsel.kit import RULES
 from idsel.layout import CellLayout
-from idsel.template import METAL1_PITCH, METAL2_PITCH
+from idsel.template import GRID, METAL1_PITCH, METAL2_PITCH
 
 
 def draw(cell, run_folder):
@@ -20,7 +22,7 @@ def draw(cell, run_folder):
     upper = layout.place(gds[pmos], template.activ_keepout, template.pmos_top - pmos.width)
     nmos_source, nmos_drain = lower.pads
     pmos_source, pmos_drain = upper.pads
-    gate_left, _, gate_right, _ = lower.gates[0]
+    gate_left = lower.gates[0][0]
 
     # sources to the rails
     layout.template_bands()
@@ -28,27 +30,29 @@ def draw(cell, run_folder):
     layout.metal("VSS", nmos_source[0], 0, nmos_source[2], nmos_source[3])
     layout.metal("VDD", pmos_source[0], pmos_source[1], pmos_source[2], template.height)
 
-    # Widen the output strip under the Metal2 track, so that a Via1 lands
-    # there with V1.c1 of Metal1 beyond its cut on every side.
-    contact = RULES["Cnt.a"]
-    endcap = RULES["M1.c1"]
-    via = RULES["V1.a"]
-    enclosure = RULES["V1.c1"]
-    track_y = 6 * METAL1_PITCH
-    track_x = 2 * METAL2_PITCH
-    layout.metal("Y", nmos_drain[0], nmos_drain[1], nmos_drain[2], pmos_drain[3])
-    layout.metal("Y", track_x - via / 2 - enclosure, track_y - via / 2 - enclosure,
-                 nmos_drain[2], track_y + via / 2 + enclosure)
-    layout.label("Y", track_x, track_y)
+    # The drains stand between two Metal2 tracks, so the output strip is
+    # centred on the inner one and overlaps their pads. A Via1 then lands
+    # anywhere along it with V1.c1 of Metal1 beyond its cut on every side.
+    landing = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    output_x = 2 * METAL2_PITCH
+    layout.metal("Y", *nmos_drain)
+    layout.metal("Y", *pmos_drain)
+    layout.metal("Y", output_x - landing, nmos_drain[1], output_x + landing, pmos_drain[3])
+    layout.label("Y", output_x, 6 * METAL1_PITCH)
 
-    # gate bridge and input contact
-    layout.rect("GatPoly", gate_left, lower.activ[3], gate_right, upper.activ[1])
-    input_y = 4 * METAL1_PITCH
-    contact_x = gate_left + RULES["Cnt.d"] + contact / 2
-    layout.contact(contact_x, input_y)
+    # The gates join on a neck along the column's left edge, away from the
+    # output strip, and the input contact sits on the Metal2 track left of it.
+    neck = RULES["Gat.a"]
+    layout.rect("GatPoly", gate_left, lower.activ[3], gate_left + neck, upper.activ[1])
     input_x = METAL2_PITCH
-    layout.metal("A", input_x - via / 2 - enclosure, input_y - contact / 2 - endcap,
-                 contact_x + contact / 2 + endcap, input_y + contact / 2 + endcap)
+    input_y = 4 * METAL1_PITCH
+    layout.poly_contact(input_x, input_y)
+
+    # The landing alone is under M1.d, so the pad grows toward the free
+    # left edge.
+    width = max(2 * landing, math.ceil(RULES["M1.d"] / (2 * landing) / GRID - 1e-6) * GRID)
+    layout.metal("A", round(input_x + landing - width, 3), input_y - landing,
+                 input_x + landing, input_y + landing)
     layout.label("A", input_x, input_y)
 
     return layout.finish(cell.ports)

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import fcntl
 import json
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from idsel.characterise import combinational, corners, liberty, sequential
@@ -44,6 +46,18 @@ def _netlist(cell, folder):
     return path
 
 
+@contextmanager
+def _only_run(folder):
+    """Hold the run folder of one cell and corner, or refuse if another process holds it."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.with_name(f"{folder.name}.lock"), "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise CharacteriseError(f"another characterisation runs in {folder}") from None
+        yield
+
+
 def characterise_cell(name, corner_name, workers=None, step_ps=STEP_PS, extracted=EXTRACTED,
                       results=RESULTS, runs=RUNS, specification=corners.SPECIFICATION, manifest=None):
     """Characterise one cell at one corner and write its figures and its cost."""
@@ -51,14 +65,16 @@ def characterise_cell(name, corner_name, workers=None, step_ps=STEP_PS, extracte
     cell = _cell(library, name)
     corner, = corners.pick(corners.load(specification), [corner_name])
     netlist = _netlist(cell, extracted)
-    runner = Runner(Path(runs) / corner.name / cell.name, workers)
+    folder = Path(runs) / corner.name / cell.name
+    runner = Runner(folder, workers)
     context = Context(cell, corner, netlist, step_ps * 1e-12)
-    if cell.role == "sequential":
-        figures = sequential.characterise(context, runner)
-        phases = figures.pop("cost")
-    else:
-        figures = combinational.characterise(context, runner)
-        phases = {}
+    with _only_run(folder):
+        if cell.role == "sequential":
+            figures = sequential.characterise(context, runner)
+            phases = figures.pop("cost")
+        else:
+            figures = combinational.characterise(context, runner)
+            phases = {}
 
     folder = Path(results) / corner.name
     with replacing(folder / f"{cell.name}.json") as partial:
@@ -72,10 +88,9 @@ def characterise_cell(name, corner_name, workers=None, step_ps=STEP_PS, extracte
     return cost
 
 
-def write_liberty(corner_name, results=RESULTS, output=None, specification=corners.SPECIFICATION,
-                  manifest=None):
+def liberty_text(corner, results=RESULTS, manifest=None):
+    """The Liberty text of a corner from the characterised figures of every cell with logic."""
     library = load(manifest) if manifest else load()
-    corner, = corners.pick(corners.load(specification), [corner_name])
     figures = {}
     for cell in library.values():
         if cell.role not in CHARACTERISED:
@@ -90,8 +105,14 @@ def write_liberty(corner_name, results=RESULTS, output=None, specification=corne
         if found.get("cell") != cell.name or found.get("corner") != corner.name:
             raise CharacteriseError(f"{path} holds {found.get('cell')} at {found.get('corner')}")
         figures[cell.name] = found
+    return liberty.library(corner, library.values(), figures)
+
+
+def write_liberty(corner_name, results=RESULTS, output=None, specification=corners.SPECIFICATION,
+                  manifest=None):
+    corner, = corners.pick(corners.load(specification), [corner_name])
     target = Path(output) / corner.liberty.name if output else corner.liberty
-    text = liberty.library(corner, library.values(), figures)
+    text = liberty_text(corner, results, manifest)
     with replacing(target) as partial:
         Path(partial).write_text(text)
     return target
@@ -115,6 +136,9 @@ def main(argv=None):
     lib.add_argument("--results", default=str(RESULTS))
     lib.add_argument("--output")
     arguments = parser.parse_args(argv)
+    if getattr(arguments, "workers", None) is not None and arguments.workers < 1:
+        print(f"idsel.characterise: --workers must be 1 or more, not {arguments.workers}", file=sys.stderr)
+        return 1
     try:
         if arguments.action == "corners":
             print(" ".join(f"{corner.name}:{corner.liberty}" for corner in corners.load().values()))

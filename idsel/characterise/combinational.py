@@ -19,6 +19,11 @@ SETTLE_RESISTANCE = 4e3
 SETTLE_CONSTANTS  = 12
 RETRIES           = 4
 
+# A point run again whose offset from the rail shrank by less than this
+# share stands at a static offset, such as a leak would hold, and fails at
+# once instead of waiting out the remaining retries.
+STATIC_SHRINK = 0.1
+
 # Side states are compared at the middle of the grid.
 PROBE = (len(SLEWS) // 2, len(LOADS) // 2)
 
@@ -119,6 +124,11 @@ def unsettled(measured, arc, vdd):
     return [window for window in (1, 2) if abs(measured[f"settled_{window}"] - rails[window]) > SETTLED * vdd]
 
 
+def static(before, after):
+    """True where a point run again came less than STATIC_SHRINK of its offset nearer its rail."""
+    return abs(after) > (1 - STATIC_SHRINK) * abs(before)
+
+
 # ----------------------------------------------------------------------
 # Groups
 # ----------------------------------------------------------------------
@@ -149,6 +159,8 @@ def run_grids(context, jobs, run, extra_groups=()):
     rows = {job: {} for job in jobs}
     pending = {(job, index): points(context.cell, index) for job in jobs for index in range(len(SLEWS))}
     extra = {}
+    offset = {}
+    vdd = context.corner.vdd
     for attempt in range(RETRIES + 1):
         tag = f"_retry{attempt}" if attempt else ""
         groups = {key: arc_group(context, key[0][0], key[0][1], key[1], chosen, tag)
@@ -159,9 +171,20 @@ def run_grids(context, jobs, run, extra_groups=()):
         again = {}
         for key, group in groups.items():
             (arc, side), index = key
+            rails = {window: (vdd if edge == "rise" else 0.0) for window, edge in arc.edges.items()}
             for position, point in enumerate(pending[key]):
                 measured = measured_point(results[group.key], position)
-                if unsettled(measured, arc, context.corner.vdd):
+                late = unsettled(measured, arc, vdd)
+                if late:
+                    now = {window: measured[f"settled_{window}"] - rails[window] for window in late}
+                    before = offset.get((key, point.load), {})
+                    stuck = [window for window in late if window in before and static(before[window], now[window])]
+                    if stuck:
+                        raise CharacteriseError(
+                            f"{context.cell.name} at {context.corner.name}: {arc.output} stays "
+                            f"{abs(now[stuck[0]]) * 1e3:.1f} mV from its rail after twice the time, for {arc.pin} "
+                            f"to {arc.output} at slew {SLEWS[index]} ns, load {point.load} pF")
+                    offset[(key, point.load)] = now
                     again.setdefault(key, []).append(replace(point, extra=2 * point.extra))
                 else:
                     rows[(arc, side)][(index, point.load)] = {**measured, "window": point.window}

@@ -2,6 +2,8 @@
 # liberty.py  Liberty text of one corner
 # ----------------------------------------------------------------------
 
+import math
+
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, SLEWS, loads
 from idsel.template import TEMPLATE
 
@@ -20,11 +22,23 @@ def _index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def _table(kind, template, values, drive, indent, first=SLEWS, second=None):
+def checked(kind, values, signed=False):
+    """Values of a table or attribute that are finite and, unless signed, not negative."""
+    for value in values:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise LibertyError(f"{kind} holds {value!r}, not a finite number")
+        if value < 0 and not signed:
+            raise LibertyError(f"{kind} holds {number(value)}, which cannot be negative")
+    return values
+
+
+def _table(kind, template, values, drive, indent, first=SLEWS, second=None, signed=False):
     pad = " " * indent
     second = loads(drive) if second is None else second
     if len(values) != len(first) or any(len(row) != len(second) for row in values):
         raise LibertyError(f"a {kind} table is not {len(first)} by {len(second)}")
+    for row in values:
+        checked(f"a {kind} table", row, signed)
     rows = [f'{pad}    "' + ", ".join(number(value) for value in row) + '"' for row in values]
     return [
         f"{pad}{kind} ({template}) {{",
@@ -37,10 +51,11 @@ def _table(kind, template, values, drive, indent, first=SLEWS, second=None):
     ]
 
 
-def _row(kind, template, values, index, indent):
+def _row(kind, template, values, index, indent, signed=False):
     pad = " " * indent
     if len(values) != len(index):
         raise LibertyError(f"a {kind} table does not have {len(index)} values")
+    checked(f"a {kind} table", values, signed)
     return [
         f"{pad}{kind} ({template}) {{",
         f"{pad}  index_1 ({_index(index)});",
@@ -136,6 +151,7 @@ def _leakage(cell, figures):
     leakage = figures["leakage"]
     if not leakage:
         raise LibertyError(f"{cell.name}: no leakage state")
+    checked("a leakage power", [entry["power"] for entry in leakage], signed=True)
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area(cell))};",
              f"    cell_leakage_power : {number(sum(entry['power'] for entry in leakage) / len(leakage))};"]
     for entry in leakage:
@@ -149,6 +165,8 @@ def _input(cell, pin, figures, attributes=()):
     if measured is None:
         raise LibertyError(f"{cell.name}: no capacitance of pin {pin.name}")
     rise, fall = measured["rise_capacitance"], measured["fall_capacitance"]
+    checked(f"the capacitance of pin {pin.name}",
+            [rise, fall, *measured["rise_capacitance_range"], *measured["fall_capacitance_range"]])
     return [
         f"    pin ({pin.name}) {{",
         *attributes,
@@ -192,7 +210,7 @@ def _output(cell, pin, figures):
         for kind in ("rise_power", "fall_power"):
             if kind not in arc:
                 raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
-            lines += _table(kind, "energy_7x7", arc[kind], cell.drive, 8)
+            lines += _table(kind, "energy_7x7", arc[kind], cell.drive, 8, signed=True)
         lines.append("      }")
     return lines + ["    }"]
 
@@ -227,14 +245,14 @@ def sequential_cell(cell, figures):
                           f"        timing_type : {entry['type']};"]
                 for kind in ("rise_constraint", "fall_constraint"):
                     lines += _table(kind, "constraint_3x3", entry[kind], cell.drive, 8,
-                                    CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+                                    CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, signed=True)
                 lines.append("      }")
         power = figures.get("pin_power", {}).get(pin.name)
         if power is None:
             raise LibertyError(f"{cell.name}: no internal power of pin {pin.name}")
         lines.append("      internal_power () {")
         for kind in ("rise_power", "fall_power"):
-            lines += _row(kind, "passive_energy_7", power[kind], SLEWS, 8)
+            lines += _row(kind, "passive_energy_7", power[kind], SLEWS, 8, signed=True)
         lines += ["      }", "    }"]
     return lines + ["  }"]
 
@@ -257,8 +275,12 @@ def library(corner, cells, figures):
             lines += physical_cell(cell)
         elif cell.name not in figures:
             raise LibertyError(f"{cell.name} is not characterised at {corner.name}")
-        elif cell.role == "sequential":
-            lines += sequential_cell(cell, figures[cell.name])
         else:
-            lines += logic_cell(cell, figures[cell.name])
+            write = sequential_cell if cell.role == "sequential" else logic_cell
+            try:
+                lines += write(cell, figures[cell.name])
+            except LibertyError as error:
+                if str(error).startswith(cell.name):
+                    raise
+                raise LibertyError(f"{cell.name}: {error}") from None
     return "\n".join(lines + ["}"]) + "\n"

@@ -21,7 +21,9 @@ class Runner:
 
     def __init__(self, folder, workers=None, simulate=ngspice.run, open=ngspice.Session):
         self.folder = Path(folder)
-        self.workers = workers or os.cpu_count() or 1
+        if workers is not None and workers < 1:
+            raise ValueError(f"{workers} workers")
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.simulate = simulate
         self.open = open
         self.processes = 0

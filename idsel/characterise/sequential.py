@@ -527,6 +527,13 @@ def pulse_work(context, flop, level, stored, refs):
     return work
 
 
+def pulse_widths(answers):
+    """Each clock level's width at every clock slew: the longer of its two stored values."""
+    return {level: [max(pair) for pair in zip(answers[f"pulse_{level}_1"]["values"],
+                                              answers[f"pulse_{level}_0"]["values"])]
+            for level in ("high", "low")}
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -633,9 +640,7 @@ def characterise(context, runner):
             "rise_constraint": answers[f"{kind}_rise"]["values"],
             "fall_constraint": answers[f"{kind}_fall"]["values"],
         })
-    figures["pulse"] = {level: [max(pair) for pair in zip(answers[f"pulse_{level}_1"]["values"],
-                                                          answers[f"pulse_{level}_0"]["values"])]
-                        for level in ("high", "low")}
+    figures["pulse"] = pulse_widths(answers)
     figures["references"] = {str(slew): {edge: value * 1e9 for edge, value in refs[slew].items()}
                              for slew in CONSTRAINT_SLEWS}
     figures["searches"] = {key: answer["runs"] for key, answer in answers.items()}

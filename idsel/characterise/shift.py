@@ -72,6 +72,11 @@ def judge(value, minimum):
     return value >= minimum
 
 
+def least_edge(entry):
+    """The shift at one clock slew: clock-to-Q less hold of the output edge that leaves less."""
+    return min(entry[edge]["clock_to_q_ps"] - entry[edge]["hold_ps"] for edge in ("rise", "fall"))
+
+
 # ----------------------------------------------------------------------
 # Pair transient
 # ----------------------------------------------------------------------
@@ -160,7 +165,7 @@ def shifts(context, folder):
                         folder / f"hold_{edge}_{index}")
             entry[edge] = {"clock_to_q_ps": pair[f"delay_{edge}"] * 1e12, "hold_ps": held * 1e12,
                            "data_slew_ns": data_slew, "race_vdd": pair[f"race_{edge}"] / context.corner.vdd}
-        entry["shift_ps"] = min(entry[edge]["clock_to_q_ps"] - entry[edge]["hold_ps"] for edge in ("rise", "fall"))
+        entry["shift_ps"] = least_edge(entry)
         found[slew] = entry
     return found
 

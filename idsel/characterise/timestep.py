@@ -60,6 +60,9 @@ def main(argv=None):
     parser.add_argument("--fine-ps", type=float, default=1.0)
     parser.add_argument("--workers", type=int)
     arguments = parser.parse_args(argv)
+    if arguments.workers is not None and arguments.workers < 1:
+        print(f"idsel.characterise.timestep: --workers must be 1 or more, not {arguments.workers}", file=sys.stderr)
+        return 1
     names = arguments.corners or list(corners.load())
     rows = study(arguments.cell, names, arguments.coarse_ps, arguments.fine_ps, arguments.workers)
     print(f"{'corner':<10} {'delay ps':>9} {'slew ps':>9} {'CPU s':>7} {'CPU s':>7}  greatest delay difference at")

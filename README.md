@@ -32,6 +32,18 @@ Yosys, OpenROAD, ngspice and `signoff`, the project's sign-off command. Only a `
 whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only
 on the rows of `signoff/pending`, and no release is cut while that list holds a row.
 
+A fresh Debian machine that has these tools needs two system packages more, the ones that
+`.ci/run` installs. The set-up is the following three commands, run from the project's root.
+
+```
+apt-get install make python3-venv
+make
+make check
+```
+
+`make` installs the Python tools into `build/venv`, draws every cell and writes its LEF, and
+`make check` runs the tests, the characterisation and the sign-off.
+
 ## 4. Use
 
 The make targets are given in the following table. `make check` is the test command, and
@@ -47,7 +59,7 @@ The make targets are given in the following table. `make check` is the test comm
 | `make lib` | characterises each cell with logic at each corner and writes the five Liberty files into `build/lib/` |
 | `make verilog` | writes each Verilog model with the delays of the typical Liberty into `build/verilog/` |
 | `make characterise` | runs `make lib` and `make verilog` |
-| `make views` | copies the built LEF, Liberty and Verilog models into the committed `lef/`, `lib/` and `cells/`, and copies nothing of a kind unless every file is whole |
+| `make views` | copies the built LEF, Liberty and Verilog models into the committed `lef/`, `lib/` and `cells/`, and copies nothing of a kind unless every file is whole and each Liberty file is what the characteriser writes from its results |
 | `make unit` | runs the unit tests in `tests/` |
 | `make signoff` | runs `signoff run signoff/idsel.toml`, and fails unless it ends in SIGNOFF PASS or SIGNOFF OPEN |
 | `make check` | runs the unit tests, the layout and LEF build, the extraction, the characterisation and the sign-off, and prints the time of each step |
