@@ -129,7 +129,8 @@ output low. The windows of the transient are given in the following table. The f
 every load, and the first load of each slew runs all eight, for the figures of the edges that
 move no output. A window in which the output moves lasts as a combinational window does, and
 every other window lasts the ramp and 1 ns. No edge starts before the output has settled within
-10⁻⁴ VDD, and a point that has not is run again with its extra time doubled.
+10⁻⁴ VDD, and a point that has not is run again with its extra time doubled, unless its output
+stands at a static offset, as in a combinational cell.
 
 +--------+--------------+---------------+--------------------------------------------------+
 | Window | Edge         | Output        | Figures                                          |

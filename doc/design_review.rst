@@ -542,9 +542,9 @@ input found in the commands (B1 to B9). Each covering test runs in ``make check`
        CPU s to fail.
      - minor
      - A point run again whose offset from its rail shrank by less than 10 % fails at that
-       round.
-     - ``tests/test_characterise.py``, a static offset and one that shrinks by 9 % fail at the
-       first retry, and one that shrinks by 11 % is run again.
+       round, in the combinational grid and in the flip-flop's clock grid alike.
+     - ``tests/test_characterise.py`` and ``tests/test_sequential.py``, a static offset and one
+       that shrinks by 9 % fail at the first retry, and one that shrinks by 11 % is run again.
    * - B6
      - The manifest did not check that ``next_state`` names a data input pin.
      - minor

@@ -302,8 +302,9 @@ following table.
 +------+--------------------------------------------------------------------------------------+
 
 The rules follow from the coupling that Magic's extraction in ``signoff extract`` gives for
-parallel Metal1 lines of 0.16 µm and for GatPoly of this kit, which is given in the following
-table. In that extraction a wire between the two nets of a pair hides them from each other
+parallel Metal1 lines of 0.16 µm and for GatPoly of this kit. It was measured on trial layouts of
+parallel lines drawn for the purpose and extracted by ``signoff extract``, which are not kept,
+and is given in the following table. In that extraction a wire between the two nets of a pair hides them from each other
 completely, but it takes more from each than an empty track leaves between them, so C2 draws none
 for that purpose alone.
 

@@ -139,6 +139,40 @@ def test_a_preparation_that_fails_is_an_error(output, moving, fault):
         sequential.prepare(context(), FLOP, fake_preparation(output, moving))
 
 
+def unsettled_clock(offset):
+    """A stand-in pool for the clock grid whose output ends offset(round) volts off in every window."""
+    calls = []
+
+    def run(groups):
+        calls.append(len(groups))
+        found = {}
+        for group in groups:
+            values = {}
+            for name in group.expected:
+                number = int(name.rsplit("_", 1)[1]) if "_settled_" in name else None
+                if number is None:
+                    values[name] = 1e-10
+                else:
+                    values[name] = 3.3 * sequential.SEQUENCE[number][2] + offset(len(calls))
+            found[group.key] = values
+        return found
+    return run, calls
+
+
+# The offset of a point run again must shrink by 10 % or more.
+@pytest.mark.parametrize("ratio, rounds, fault", [
+    pytest.param(1.0,  2, "Q stays 50.0 mV from its rail after twice the time", id="static"),
+    pytest.param(0.91, 2, "Q stays 45.5 mV from its rail after twice the time", id="shrinks 9 %"),
+    pytest.param(0.89, 5, "the output never settles",                           id="shrinks 11 %"),
+])
+def test_a_clock_output_at_a_static_offset_fails_at_once(ratio, rounds, fault):
+    run, calls = unsettled_clock(lambda round: 0.05 * ratio ** (round - 1))
+    states = {(0, 1, 0): {"Q": 0.0, "m": 0.0}}
+    with pytest.raises(CharacteriseError, match=fault):
+        sequential.clock_grid(context(), FLOP, ["m"], states, run)
+    assert len(calls) == rounds
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from idsel.characterise import decks, ngspice, search
 from idsel.characterise.combinational import (RETRIES, SETTLED, CharacteriseError, Group, extra_time,
-                                              inputs)
+                                              inputs, static)
 from idsel.characterise.function import condition
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEWS, SPECIFY_LOAD, loads, ramp
 from idsel.netlist import NetlistError, subcircuit
@@ -371,6 +371,7 @@ def clock_grid(context, flop, nodes, states, run):
     """Every slew and load of the clock-to-output transient, each settled."""
     vdd = context.corner.vdd
     rows = {}
+    offset = {}
     pending = {index: [(load, extra_time(load)) for load in loads(flop.cell.drive)] for index in range(len(SLEWS))}
     for attempt in range(RETRIES + 1):
         tag = f"_retry{attempt}" if attempt else ""
@@ -385,9 +386,18 @@ def clock_grid(context, flop, nodes, states, run):
                 measured = {name[len(f"p{position}_"):]: value for name, value in results[group.key].items()
                             if name.startswith(f"p{position}_")}
                 spans = windows(SLEWS[index], extra, len(SEQUENCE) if position == 0 else SHORT)
-                late = [number for number in range(len(spans))
-                        if abs(measured[f"settled_{number}"] - vdd * SEQUENCE[number][2]) > SETTLED * vdd]
+                now = {number: measured[f"settled_{number}"] - vdd * SEQUENCE[number][2]
+                       for number in range(len(spans))}
+                late = [number for number in now if abs(now[number]) > SETTLED * vdd]
                 if late:
+                    before = offset.get((index, load), {})
+                    stuck = [number for number in late if number in before and static(before[number], now[number])]
+                    if stuck:
+                        raise CharacteriseError(
+                            f"{flop.cell.name} at {context.corner.name}: {flop.output} stays "
+                            f"{abs(now[stuck[0]]) * 1e3:.1f} mV from its rail after twice the time, in window "
+                            f"{stuck[0] + 1} at slew {SLEWS[index]} ns, load {load} pF")
+                    offset[(index, load)] = now
                     again.setdefault(index, []).append((load, 2 * extra))
                 else:
                     rows[(index, load)] = {**measured, **{f"window_{number}": span
