@@ -129,6 +129,14 @@ def static(before, after):
     return abs(after) > (1 - STATIC_SHRINK) * abs(before)
 
 
+def refuse_static(before, now, late, output, where):
+    """Stop on the first late window whose offset from its rail a retry left standing."""
+    for window in late:
+        if window in before and static(before[window], now[window]):
+            raise CharacteriseError(f"{output} stays {abs(now[window]) * 1e3:.1f} mV from its rail after twice "
+                                    f"the time, {where(window)}")
+
+
 # ----------------------------------------------------------------------
 # Groups
 # ----------------------------------------------------------------------
@@ -177,13 +185,10 @@ def run_grids(context, jobs, run, extra_groups=()):
                 late = unsettled(measured, arc, vdd)
                 if late:
                     now = {window: measured[f"settled_{window}"] - rails[window] for window in late}
-                    before = offset.get((key, point.load), {})
-                    stuck = [window for window in late if window in before and static(before[window], now[window])]
-                    if stuck:
-                        raise CharacteriseError(
-                            f"{context.cell.name} at {context.corner.name}: {arc.output} stays "
-                            f"{abs(now[stuck[0]]) * 1e3:.1f} mV from its rail after twice the time, for {arc.pin} "
-                            f"to {arc.output} at slew {SLEWS[index]} ns, load {point.load} pF")
+                    refuse_static(offset.get((key, point.load), {}), now, late,
+                                  f"{context.cell.name} at {context.corner.name}: {arc.output}",
+                                  lambda _: f"for {arc.pin} to {arc.output} at slew {SLEWS[index]} ns, "
+                                            f"load {point.load} pF")
                     offset[(key, point.load)] = now
                     again.setdefault(key, []).append(replace(point, extra=2 * point.extra))
                 else:

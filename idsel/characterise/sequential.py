@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from idsel.characterise import decks, ngspice, search
 from idsel.characterise.combinational import (RETRIES, SETTLED, CharacteriseError, Group, extra_time,
-                                              inputs, static)
+                                              inputs, refuse_static)
 from idsel.characterise.function import condition
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEWS, SPECIFY_LOAD, loads, ramp
 from idsel.netlist import NetlistError, subcircuit
@@ -390,13 +390,9 @@ def clock_grid(context, flop, nodes, states, run):
                        for number in range(len(spans))}
                 late = [number for number in now if abs(now[number]) > SETTLED * vdd]
                 if late:
-                    before = offset.get((index, load), {})
-                    stuck = [number for number in late if number in before and static(before[number], now[number])]
-                    if stuck:
-                        raise CharacteriseError(
-                            f"{flop.cell.name} at {context.corner.name}: {flop.output} stays "
-                            f"{abs(now[stuck[0]]) * 1e3:.1f} mV from its rail after twice the time, in window "
-                            f"{stuck[0] + 1} at slew {SLEWS[index]} ns, load {load} pF")
+                    refuse_static(offset.get((index, load), {}), now, late,
+                                  f"{flop.cell.name} at {context.corner.name}: {flop.output}",
+                                  lambda number: f"in window {number + 1} at slew {SLEWS[index]} ns, load {load} pF")
                     offset[(index, load)] = now
                     again.setdefault(index, []).append((load, 2 * extra))
                 else:
