@@ -14,7 +14,7 @@ from idsel.characterise.combinational import CharacteriseError, Context
 from idsel.characterise.corners import CornerError
 from idsel.characterise.liberty import LibertyError
 from idsel.characterise.ngspice import SimulationError
-from idsel.characterise.run import Runner
+from idsel.characterise.run import Runner, worker_count
 from idsel.files import replacing
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
@@ -136,8 +136,10 @@ def main(argv=None):
     lib.add_argument("--results", default=str(RESULTS))
     lib.add_argument("--output")
     arguments = parser.parse_args(argv)
-    if getattr(arguments, "workers", None) is not None and arguments.workers < 1:
-        print(f"idsel.characterise: --workers must be 1 or more, not {arguments.workers}", file=sys.stderr)
+    try:
+        worker_count(getattr(arguments, "workers", None))
+    except ValueError as error:
+        print(f"idsel.characterise: {error}", file=sys.stderr)
         return 1
     try:
         if arguments.action == "corners":

@@ -150,7 +150,7 @@ def physical_cell(cell):
 def _leakage(cell, figures):
     leakage = figures["leakage"]
     if not leakage:
-        raise LibertyError(f"{cell.name}: no leakage state")
+        raise LibertyError("no leakage state")
     checked("a leakage power", [entry["power"] for entry in leakage], signed=True)
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area(cell))};",
              f"    cell_leakage_power : {number(sum(entry['power'] for entry in leakage) / len(leakage))};"]
@@ -163,7 +163,7 @@ def _leakage(cell, figures):
 def _input(cell, pin, figures, attributes=()):
     measured = figures["pins"].get(pin.name)
     if measured is None:
-        raise LibertyError(f"{cell.name}: no capacitance of pin {pin.name}")
+        raise LibertyError(f"no capacitance of pin {pin.name}")
     rise, fall = measured["rise_capacitance"], measured["fall_capacitance"]
     checked(f"the capacitance of pin {pin.name}",
             [rise, fall, *measured["rise_capacitance_range"], *measured["fall_capacitance_range"]])
@@ -185,7 +185,7 @@ def _input(cell, pin, figures, attributes=()):
 def _output(cell, pin, figures):
     arcs = [arc for arc in figures["arcs"] if arc["output"] == pin.name]
     if not arcs:
-        raise LibertyError(f"{cell.name}: no arc to output {pin.name}")
+        raise LibertyError(f"no arc to output {pin.name}")
     lines = [
         f"    pin ({pin.name}) {{",
         '      direction : "output";',
@@ -200,7 +200,7 @@ def _output(cell, pin, figures):
             lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if kind not in arc:
-                raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
+                raise LibertyError(f"arc {arc['pin']} to {pin.name} has no {kind} table")
             lines += _table(kind, "delay_7x7", arc[kind], cell.drive, 8)
         lines.append("      }")
     for arc in arcs:
@@ -209,7 +209,7 @@ def _output(cell, pin, figures):
             lines.append(f'        when : "{arc["when"]}";')
         for kind in ("rise_power", "fall_power"):
             if kind not in arc:
-                raise LibertyError(f"{cell.name}: arc {arc['pin']} to {pin.name} has no {kind} table")
+                raise LibertyError(f"arc {arc['pin']} to {pin.name} has no {kind} table")
             lines += _table(kind, "energy_7x7", arc[kind], cell.drive, 8, signed=True)
         lines.append("      }")
     return lines + ["    }"]
@@ -228,7 +228,7 @@ def sequential_cell(cell, figures):
         if clock:
             pulse = figures.get("pulse", {})
             if set(pulse) != {"high", "low"}:
-                raise LibertyError(f"{cell.name}: no pulse width of both clock levels")
+                raise LibertyError("no pulse width of both clock levels")
             lines += ["      timing () {", f'        related_pin : "{pin.name}";',
                       "        timing_type : min_pulse_width;"]
             lines += _row("rise_constraint", "pulse_3", pulse["high"], CONSTRAINT_SLEWS, 8)
@@ -238,7 +238,7 @@ def sequential_cell(cell, figures):
             constraints = [entry for entry in figures["constraints"] if entry["pin"] == pin.name]
             kinds = sorted(entry["type"] for entry in constraints)
             if kinds != ["hold_rising", "setup_rising"]:
-                raise LibertyError(f"{cell.name}: pin {pin.name} has constraints {', '.join(kinds) or 'none'}, "
+                raise LibertyError(f"pin {pin.name} has constraints {', '.join(kinds) or 'none'}, "
                                    f"not setup and hold")
             for entry in sorted(constraints, key=lambda entry: entry["type"]):
                 lines += ["      timing () {", f'        related_pin : "{entry["related_pin"]}";',
@@ -249,7 +249,7 @@ def sequential_cell(cell, figures):
                 lines.append("      }")
         power = figures.get("pin_power", {}).get(pin.name)
         if power is None:
-            raise LibertyError(f"{cell.name}: no internal power of pin {pin.name}")
+            raise LibertyError(f"no internal power of pin {pin.name}")
         lines.append("      internal_power () {")
         for kind in ("rise_power", "fall_power"):
             lines += _row(kind, "passive_energy_7", power[kind], SLEWS, 8, signed=True)
@@ -280,7 +280,5 @@ def library(corner, cells, figures):
             try:
                 lines += write(cell, figures[cell.name])
             except LibertyError as error:
-                if str(error).startswith(cell.name):
-                    raise
                 raise LibertyError(f"{cell.name}: {error}") from None
     return "\n".join(lines + ["}"]) + "\n"

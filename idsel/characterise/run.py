@@ -16,14 +16,21 @@ def _children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def worker_count(workers):
+    """The workers asked for, or the CPUs that the process may use."""
+    if workers is None:
+        return len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise ValueError(f"--workers must be 1 or more, not {workers}")
+    return workers
+
+
 class Runner:
     """Runs groups in a pool of workers, each group in a folder of its own, and counts the cost."""
 
     def __init__(self, folder, workers=None, simulate=ngspice.run, open=ngspice.Session):
         self.folder = Path(folder)
-        if workers is not None and workers < 1:
-            raise ValueError(f"{workers} workers")
-        self.workers = workers or len(os.sched_getaffinity(0))
+        self.workers = worker_count(workers)
         self.simulate = simulate
         self.open = open
         self.processes = 0

@@ -10,6 +10,7 @@ from pathlib import Path
 from idsel.characterise import corners
 from idsel.characterise.__main__ import characterise_cell
 from idsel.characterise.grid import SLEWS, loads
+from idsel.characterise.run import worker_count
 
 STUDY    = Path("build") / "study" / "timestep"
 DELAYS   = ("cell_rise", "cell_fall")
@@ -60,8 +61,10 @@ def main(argv=None):
     parser.add_argument("--fine-ps", type=float, default=1.0)
     parser.add_argument("--workers", type=int)
     arguments = parser.parse_args(argv)
-    if arguments.workers is not None and arguments.workers < 1:
-        print(f"idsel.characterise.timestep: --workers must be 1 or more, not {arguments.workers}", file=sys.stderr)
+    try:
+        worker_count(arguments.workers)
+    except ValueError as error:
+        print(f"idsel.characterise.timestep: {error}", file=sys.stderr)
         return 1
     names = arguments.corners or list(corners.load())
     rows = study(arguments.cell, names, arguments.coarse_ps, arguments.fine_ps, arguments.workers)
