@@ -35,12 +35,13 @@ corner_name    = $(word 1,$(subst :, ,$(1)))
 corner_liberty = $(word 2,$(subst :, ,$(1)))
 LIBERTY       := $(foreach pair,$(CORNERS),$(call corner_liberty,$(pair)))
 TYPICAL       := $(foreach pair,$(filter typ:%,$(CORNERS)),$(call corner_liberty,$(pair)))
-STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py shift.py)
+STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py shift.py race.py \
+                 selprobe.py)
 CHARACTERISER := $(filter-out $(STUDIES),$(wildcard idsel/characterise/*.py)) signoff/idsel.limits.toml $(MANIFEST)
 WORKERS       := $(shell nproc)
 
 .PHONY: all tools gds lef lib verilog views check unit extract characterise signoff pending \
-        threshold shift study-timestep probe-cold clean
+        threshold shift race probe-selff study-timestep probe-cold clean
 .DELETE_ON_ERROR:
 
 all: tools gds lef
@@ -111,12 +112,14 @@ views: lef lib verilog
 # Checks
 # ----------------------------------------------------------------------
 
+# Two characterisations run at once, so that one cell's pool waiting on
+# its last search leaves no core idle.
 check: tools
 	@rm -f build/times.txt
 	$(TIMED) unit    $(MAKE) --no-print-directory unit
 	$(TIMED) layout  $(MAKE) --no-print-directory gds lef
 	$(TIMED) extract $(MAKE) --no-print-directory extract
-	$(TIMED) characterise $(MAKE) --no-print-directory characterise
+	$(TIMED) characterise $(MAKE) --no-print-directory -j2 characterise
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@cat build/times.txt
 
@@ -139,9 +142,17 @@ pending:
 threshold: build/extracted/idsel_inv_1.spice | tools
 	$(PYTHON) -m idsel.characterise.threshold idsel_inv_1
 
-# flip-flop driving its own kind at every corner and clock slew
-shift: build/extracted/idsel_dff_1.spice | tools
+# flip-flops driving flip-flops at every corner, clock slew and data path
+shift: build/extracted/idsel_dff_1.spice build/extracted/idsel_selff2_1.spice | tools
 	$(PYTHON) -m idsel.characterise.shift report | tee build/shift.txt
+
+# flip-flops back to back at every corner and clock slew, with no logic between
+race: build/extracted/idsel_dff_1.spice build/extracted/idsel_selff2_1.spice | tools
+	$(PYTHON) -m idsel.characterise.race report | tee build/race.txt
+
+# SEL flip-flop against the mux2 and D flip-flop pair on the schematics (review S4)
+probe-selff: cells/idsel_selff2_1.spice cells/idsel_mux2_1.spice cells/idsel_dff_1.spice cells/idsel_inv_1.spice | tools
+	$(PYTHON) -m idsel.characterise.selprobe | tee build/probe-selff.txt
 
 # inverter tables at 10 ps and 1 ps maximum step
 study-timestep: build/extracted/idsel_inv_1.spice | tools

@@ -201,6 +201,44 @@ last rising edge. A pulse shorter than its ramp is a triangle whose middle cross
 width apart. The first search of each level and value starts from a bracket of 0.25 ps and the
 ramp with three times clock-to-Q, and the next clock slew starts from the answer before it.
 
+A flip-flop whose ``next_state`` reads several pins, as the SEL flip-flop's
+``(S&D1)|(!S&D0)`` does, is characterised along data paths. Each data pin that moves the next
+state in one sense is one path, with the other data pins held in the first side state, in binary
+order, that lets it through. A select pin moves it in both senses and gives two paths, one that
+stores the pin's level and one that stores its complement. Every run of a path drives its moving
+pin as the D flip-flop's data pin is driven, at the complement where the path stores it, and
+holds the other pins at their levels. The paths of ``idsel_selff2_1`` are given in the following
+table.
+
++------------+------------------+----------------------+--------------------------------------+
+| Path       | Moving pin       | Pins held            | Constraint ``when``                  |
++============+==================+======================+======================================+
+| D0         | D0               | D1 low, S low        | ``!S``                               |
++------------+------------------+----------------------+--------------------------------------+
+| D1         | D1               | D0 low, S high       | ``S``                                |
++------------+------------------+----------------------+--------------------------------------+
+| S          | S, stores S      | D0 low, D1 high      | none, the worse of both paths of S   |
++------------+------------------+----------------------+--------------------------------------+
+| S inverted | S, stores !S     | D0 high, D1 low      | none, the worse of both paths of S   |
++------------+------------------+----------------------+--------------------------------------+
+
+The first path runs the whole clock-to-Q grid. Every other path runs the first load at each slew
+where it gives its pin's power and capacitance, and the constraint load at the three constraint
+slews, for its reference clock-to-Q. The paths are compared at a clock slew of 0.3 ns and the
+constraint load, and each output edge takes its tables from the slowest path there, which then
+runs a whole grid of its own. The clock pin's power and capacitance, and the pulse widths, come
+from the first path. Leakage is taken in every stored state of every path, each state once, with
+a ``when`` over the clock, every data pin and the output.
+
+Each path has its own four setup and hold tables. A data pin of one path takes its tables with
+the path's ``when``, the condition that every side state of its sense shares. A select pin takes
+at each grid point the larger of the two searches, storing a 1 and storing a 0, for the edge that
+moves the pin the same way, and a missing search of either stored level stops the run. The path
+of a second data pin of one sense, and the second path of a select pin, search after the first
+and start each search from the first one's answer at the same grid point, moved by the
+difference of the two at the first grid point. The second path of a select pin follows the table
+of the first that moves the pin in the same sense.
+
 The extraction adds to the schematic what the wiring costs, and the clock wiring costs most. The
 following table gives clock-to-Q and the quiet clock's energy of ``idsel_dff_1`` at typ, a clock
 slew of 0.12 ns and 0.015 pF, from ``python -m idsel.characterise cell idsel_dff_1 typ`` on the
@@ -223,10 +261,13 @@ coupled 2.86 fF) and on the one after it (0.536 fF).
 
 ``python -m idsel.verilog fill`` reads the typical Liberty through OpenSTA and writes each model
 with a ``specify`` block of the rise and fall delay of every path, taken at an input slew of
-0.12 ns and a load of 0.015 pF times the drive, both grid points of the tables. A flip-flop's
-block holds its clock-to-Q path and one ``$setuphold`` check with the larger of the rising and
-falling setup and hold at that slew, which may be negative. The lines it writes stand between
-two comments that name it, and filling a model again replaces them.
+0.12 ns and a load of 0.015 pF times the drive, both grid points of the tables. A path with two
+arcs of one output edge, such as the mux's S with its two ``when`` states, takes the larger. A
+flip-flop's block holds its clock-to-Q path and one ``$setuphold`` check for each data pin with
+the larger of the rising and falling setup and hold at that slew, which may be negative. The
+clock-to-Q path names the next state as its data source, with the polarity ``+:`` where that is
+one pin. The lines it writes stand between two comments that name it, and filling a model again
+replaces them and leaves every other line as it was.
 
 6. Checks of the Method
 =======================
@@ -287,4 +328,26 @@ The checks of the method are given in the following table, with the test or run 
 +------------------------------------------+-----------------------------------------------+
 | a point at a static offset from its rail | ``tests/test_characterise.py``                |
 | fails at its first retry                 |                                               |
++------------------------------------------+-----------------------------------------------+
+| the mux's data arc keeps the slower side | ``tests/test_characterise.py``                |
+| state of each edge, with the faster one  |                                               |
+| first and last                           |                                               |
++------------------------------------------+-----------------------------------------------+
+| the data paths of the SEL flip-flop, the | ``tests/test_sequential.py``                  |
+| ``when`` of each data pin, the larger    |                                               |
+| of storing either level on S in both     |                                               |
+| orders, and a missing search of either   |                                               |
+| stored level failing                     |                                               |
++------------------------------------------+-----------------------------------------------+
+| a search that follows a lead finds the   | ``tests/test_search.py``                      |
+| same answers in fewer runs               |                                               |
++------------------------------------------+-----------------------------------------------+
+| the filler changes only the specify      | ``tests/test_verilog.py``                     |
+| block of each model, and a swapped       |                                               |
+| function line is seen                    |                                               |
++------------------------------------------+-----------------------------------------------+
+| the ``race`` bench fails at 0.11 VDD and | ``tests/test_race.py``                        |
+| passes at 0.09 VDD, fails on a missing   |                                               |
+| waveform, and reports the race of a      |                                               |
+| copy whose input gates shut 1 ns late    |                                               |
 +------------------------------------------+-----------------------------------------------+

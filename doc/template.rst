@@ -327,6 +327,20 @@ The extracted couplings of the pairs are given in the following table.
 +================+================+============+================+
 | CK and CKB     | 0.536          | 1.0        | idsel_dff_1    |
 +----------------+----------------+------------+----------------+
+| CK and CKB     | 0.720          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G0 and G0B     | 0.193          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G1 and G1B     | 0.156          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G0 and CK      | 0.103          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G1 and CK      | 0.285          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G0B and CKB    | 0.176          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
+| G1B and CKB    | 0.256          | 1.0        | idsel_selff2_1 |
++----------------+----------------+------------+----------------+
 
 The drains of an output are joined by a vertical Metal1 strip of 0.29 µm, the width of a Via1
 landing, centred on a Metal2 track, so that the router lands a Via1 anywhere along it with V1.c1
@@ -335,3 +349,69 @@ drain contacts lie on the track, as in ``idsel_dff_1``. Where the devices cannot
 centred on the track beside the drains and overlaps their pads, as in ``idsel_inv_1``, and the
 input contact moves onto the track on the other side of the gate. A cell of four sites or more
 gives each pin a second landing on another track, as the Q pin does on T3.
+
+10. Multiplexer Floorplan
+=========================
+
+``idsel_mux2_1`` is 18 sites wide, 8.64 × 5.04 µm, and draws the 14 devices of its schematic at
+the manifest's sizes, one finger each, with no Metal2 and no via. Its five diffusion chains are
+given from left to right in the following table.
+
++-------+---------------------------------------------+---------------------------------+
+| Chain | Gate columns                                | Devices                         |
++=======+=============================================+=================================+
+| 1     | SB, making SS                               | XSSN, XSSP                      |
++-------+---------------------------------------------+---------------------------------+
+| 2     | S, making SB, and A0, making A0B            | XSBN, XSBP, XA0N, XA0P          |
++-------+---------------------------------------------+---------------------------------+
+| 3     | SB and SS, the A0 gate                      | XT0N, XT0P                      |
++-------+---------------------------------------------+---------------------------------+
+| 4     | SS and SB, the A1 gate                      | XT1N, XT1P                      |
++-------+---------------------------------------------+---------------------------------+
+| 5     | A1, making A1B, and XB, making X            | XA1N, XA1P, XXN, XXP            |
++-------+---------------------------------------------+---------------------------------+
+
+A0B, XB and A1B each join their NMOS and PMOS halves on a GatPoly jumper between chains, so that
+SB on T2, XB on T3 and SS on T4 pass them. The five chains need 8.46 µm with both keep-outs, so
+17 sites cannot hold them. The pins S and A0 lie on T3 (y 1.75 to 2.04 µm) with landings on the
+Metal2 tracks at 1.92 and 2.40 µm and at 2.88 and 3.36 µm, A1 lies on T2 with landings at 7.20
+and 7.68 µm, and the X strip is centred on the track at 8.16 µm with a second landing at 7.68 µm
+on T4. The LEF gives the pin shapes.
+
+11. SEL Flip-Flop Floorplan
+===========================
+
+``idsel_selff2_1`` is 80 sites wide, 38.40 × 5.04 µm, and draws the 41 devices of its schematic at
+the manifest's sizes, the clock inverters in two and three fingers, with no Metal2 and no via.
+Its 19 diffusion chains run from left to right in five regions, given in the following table
+with the track of each net in the gap. The ``CHAINS`` and ``TRACKS`` tables of
+``idsel/cells/selff.py`` give the chains' devices and pads.
+
++-----------+----------------------------------------------+---------------------------------+
+| Region    | Chains                                       | Tracks                          |
++===========+==============================================+=================================+
+| clock     | the CK and CKB inverters, the D0 inverter    | CK T2, CLK and D0 T3, CKB T5    |
++-----------+----------------------------------------------+---------------------------------+
+| steering  | the D0 input gate, the steering gates of G0, | S T1, CK T2, G0B and G1B T3,    |
+|           | G0B, G1B and G1, the S inverter, the D1      | M T4, G0 and G1 T5, CKB T6,     |
+|           | input gate                                   | SB T7                           |
++-----------+----------------------------------------------+---------------------------------+
+| input     | the D1 inverter                              | CK T2, D1 T3, M T4, CKB T5      |
++-----------+----------------------------------------------+---------------------------------+
+| latch     | the master feedback, the master inverter and | MB T1, CK T2, M T3, CKB T5      |
+|           | the slave gate                               |                                 |
++-----------+----------------------------------------------+---------------------------------+
+| slave     | the slave feedback, the slave and output     | SLB T1, CK T2, SL T3, CKB T4    |
+|           | inverters                                    |                                 |
++-----------+----------------------------------------------+---------------------------------+
+
+The PMOS of the steering region, all 1.00 µm wide, stand on the top edge of the PMOS band, so the
+gap there holds seven tracks. Pads that join an NMOS drain to a PMOS drain meet on GatPoly jumpers
+between chains at pad height and use no track. CK keeps to T2 along the whole cell and CKB runs
+three or four tracks above it, as rule C1 asks. The Q strip is centred on the Metal2 track at the
+right, and each input pin has landings on two Metal2 tracks.
+
+The cell is wider than the 36 µm between taps of the architecture's tap policy (section 2.2), so
+a row of the routed block cannot hold it between two taps. At 80 sites it still passes LU.a with
+taps only at its ends, and 87 sites did not. The IDSEL Design Review records the width as a
+finding for the routed block of step 5.

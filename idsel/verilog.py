@@ -11,6 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from idsel.characterise.function import Function, FunctionError
 from idsel.characterise.grid import SPECIFY_LOAD, SPECIFY_SLEW
 from idsel.files import replacing
 from idsel.kit import KitError
@@ -26,6 +27,7 @@ INSTANCE     = "dut"
 
 EDGE     = re.compile(r"^(\w+) -> (\w+) (\w[\w ]*)$")
 ARC      = re.compile(r"^  ([\^v]) -> ([\^v]) (\S+)$")
+CONDITION = re.compile(r"^  Condition: \S+$")
 COMMENTS = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
 KEYWORD  = re.compile(r"\bspecify\b")
 
@@ -115,6 +117,9 @@ def arc_delays(printed, kinds=("combinational",)):
                 raise VerilogError(f"OpenSTA: arc {header[1]} -> {header[2]} is {header[3]}, "
                                    f"not {' or '.join(kinds)}")
             edge = found.setdefault((header[1], header[2], header[3]), {"^": [], "v": []})
+        elif CONDITION.match(line) and edge is not None:
+            # A when of the Liberty; each of its arcs counts toward the larger delay.
+            continue
         elif arc and edge is not None:
             try:
                 values = [float(value) for value in arc[3].split(":")]
@@ -189,15 +194,21 @@ def delays(cell, liberty, sta="sta", slew=SPECIFY_SLEW, load=None):
 
 
 def register_timing(cell, liberty, sta="sta", slew=SPECIFY_SLEW, load=None):
-    """Clock-to-output rise and fall, and the larger setup and hold of the data pin, in ns."""
-    clock, data = cell.ff["clocked_on"], cell.ff["next_state"]
+    """Clock-to-output rise and fall, and the larger setup and hold of each data pin, in ns."""
+    clock = cell.ff["clocked_on"]
+    inputs = [pin.name for pin in cell.signal_pins if pin.direction == "input"]
+    try:
+        read = Function(cell.ff["next_state"]).pins
+    except FunctionError as error:
+        raise VerilogError(f"{cell.name}: next_state: {error}") from None
+    data = [name for name in inputs if name in read]
     output, = [pin.name for pin in cell.signal_pins if pin.direction == "output"]
-    found = report(cell, liberty, sta, [(clock, output), (clock, data)], (CLOCKED, "setup", "hold"), slew, load)
+    found = report(cell, liberty, sta, [(clock, output), *((clock, pin) for pin in data)],
+                   (CLOCKED, "setup", "hold"), slew, load)
     rise, fall = _both(cell, liberty, found, clock, output, CLOCKED, "clock-to-output arc")
-    setup = max(_both(cell, liberty, found, clock, data, "setup", "setup arc"))
-    hold = max(_both(cell, liberty, found, clock, data, "hold", "hold arc"))
-    return {"clock": clock, "data": data, "output": output, "rise": rise, "fall": fall,
-            "setup": setup, "hold": hold}
+    checks = {pin: (max(_both(cell, liberty, found, clock, pin, "setup", "setup arc")),
+                    max(_both(cell, liberty, found, clock, pin, "hold", "hold arc"))) for pin in data}
+    return {"clock": clock, "data": data, "output": output, "rise": rise, "fall": fall, "checks": checks}
 
 
 def specify(cell, text, liberty, timing):
@@ -232,10 +243,15 @@ def specify(cell, text, liberty, timing):
                                f"({pair[0]:g}, {pair[1]:g} ns)")
     block = ["", f"  {BEGIN}{liberty}", "  specify"]
     if cell.role == "sequential":
-        block += [f"    (posedge {timing['clock']} => ({timing['output']} +: {timing['data']})) = "
-                  f"({timing['rise']:.3f}, {timing['fall']:.3f});",
-                  f"    $setuphold(posedge {timing['clock']}, {timing['data']}, "
-                  f"{timing['setup']:.3f}, {timing['hold']:.3f});"]
+        # An edge-sensitive path needs a data source. Where one pin is the
+        # next state it has a polarity; a function of several pins has none.
+        if cell.ff["next_state"] == timing["data"][0]:
+            source = f"({timing['output']} +: {timing['data'][0]})"
+        else:
+            source = f"({timing['output']} : ({cell.ff['next_state']}))"
+        block.append(f"    (posedge {timing['clock']} => {source}) = ({timing['rise']:.3f}, {timing['fall']:.3f});")
+        block += [f"    $setuphold(posedge {timing['clock']}, {pin}, {setup:.3f}, {hold:.3f});"
+                  for pin, (setup, hold) in timing["checks"].items()]
     else:
         block += [f"    ({source} => {target}) = ({rise:.3f}, {fall:.3f});"
                   for (source, target), (rise, fall) in timing.items()]

@@ -51,7 +51,8 @@ def test_missing_generator(work):
 
 @pytest.mark.parametrize("cell, cause", [
     pytest.param("idsel_nokit_1", "unknown cell idsel_nokit_1; the library has idsel_inv_1, idsel_tap_1, "
-                                  "idsel_fill_1, idsel_fill_2, idsel_dff_1",                id="unknown cell"),
+                                  "idsel_fill_1, idsel_fill_2, idsel_dff_1, idsel_mux2_1, "
+                                  "idsel_selff2_1",                                         id="unknown cell"),
     pytest.param("idsel_inv_1",   "idsel_inv_1: missing schematic cells/idsel_inv_1.spice", id="no schematic"),
 ])
 def test_main_reports_the_cause(work, monkeypatch, capsys, cell, cause):

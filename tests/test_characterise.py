@@ -154,6 +154,33 @@ def test_the_slowest_side_state_is_picked(delays, slowest):
     assert combinational.slowest(delays) == slowest
 
 
+# The probe of each side state of the mux's data arc returns the delays
+# given by A1's level, so the wrong side state is the faster one.
+@pytest.mark.parametrize("slow", [
+    pytest.param({"rise": "A11", "fall": "A10"}, id="A1 high slower rising"),
+    pytest.param({"rise": "A10", "fall": "A11"}, id="A1 low slower rising"),
+])
+def test_the_mux_keeps_the_slowest_side_state_of_each_edge(slow):
+    mux = LIBRARY["idsel_mux2_1"]
+    arc, = [arc for arc in combinational.arcs(mux) if arc.pin == "A0"]
+    context = Context(mux, CORNERS["typ"], FIXTURES / "idsel_inv_1.spice", 1e-11)
+    vdd = context.corner.vdd
+
+    def run(groups):
+        found = {}
+        for group in groups:
+            level = "A11" if "_A11_" in group.key else "A10"
+            found[group.key] = {name: 0.0 for name in group.expected}
+            found[group.key].update({"p0_delay_1": 2e-10 if slow["rise"] == level else 1e-10,
+                                     "p0_delay_2": 2e-10 if slow["fall"] == level else 1e-10,
+                                     "p0_settled_1": vdd, "p0_settled_2": 0.0})
+        return found
+
+    chosen = combinational.choose_sides(context, [arc], run)[arc]
+    assert {edge: combinational.side_key(side).split("_")[0] for edge, side in chosen.items()} == slow
+    assert arc.when == ""
+
+
 def test_no_side_state_is_an_error():
     with pytest.raises(CharacteriseError):
         combinational.slowest({})

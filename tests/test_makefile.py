@@ -64,10 +64,13 @@ def test_missing_pending_list_fails(tmp_path):
 # Reports through tee
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("target, prerequisite", [
-    ("shift",          "build/extracted/idsel_dff_1.spice"),
-    ("study-timestep", "build/extracted/idsel_inv_1.spice"),
+@pytest.mark.parametrize("target, prerequisites", [
+    ("shift",          ["build/extracted/idsel_dff_1.spice", "build/extracted/idsel_selff2_1.spice"]),
+    ("race",           ["build/extracted/idsel_dff_1.spice", "build/extracted/idsel_selff2_1.spice"]),
+    ("probe-selff",    []),
+    ("study-timestep", ["build/extracted/idsel_inv_1.spice"]),
 ])
-def test_a_failed_report_fails_through_tee(target, prerequisite):
-    result = make(target, "PYTHON=false", "-o", prerequisite, "-o", "build/venv/installed", dry=False)
+def test_a_failed_report_fails_through_tee(target, prerequisites):
+    old = [word for prerequisite in prerequisites for word in ("-o", prerequisite)]
+    result = make(target, "PYTHON=false", *old, "-o", "build/venv/installed", dry=False)
     assert result.returncode != 0

@@ -31,7 +31,8 @@ def configuration():
 # ----------------------------------------------------------------------
 
 def test_committed_manifest():
-    assert list(LIBRARY) == ["idsel_inv_1", "idsel_tap_1", "idsel_fill_1", "idsel_fill_2", "idsel_dff_1"]
+    assert list(LIBRARY) == ["idsel_inv_1", "idsel_tap_1", "idsel_fill_1", "idsel_fill_2", "idsel_dff_1",
+                             "idsel_mux2_1", "idsel_selff2_1"]
     inverter = LIBRARY["idsel_inv_1"]
     assert (inverter.sites, inverter.role, inverter.lef_class, inverter.drive) == (3, "logic", "CORE", 1)
     assert [(pin.name, pin.direction, pin.use) for pin in inverter.pins] == [
@@ -113,7 +114,8 @@ def test_missing_manifest(tmp_path):
 
 def test_command_lists_the_cells(capsys):
     assert main(["cells", "--manifest", str(REPOSITORY / "cells" / "library.toml")]) == 0
-    assert capsys.readouterr().out == "idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2 idsel_dff_1\n"
+    assert capsys.readouterr().out == ("idsel_inv_1 idsel_tap_1 idsel_fill_1 idsel_fill_2 idsel_dff_1 "
+                                       "idsel_mux2_1 idsel_selff2_1\n")
 
 
 def test_command_fails_on_a_broken_manifest(tmp_path, capsys):

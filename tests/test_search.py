@@ -160,6 +160,35 @@ def test_a_table_with_150_ps_steps_is_found(monkeypatch, kind):
             assert closed(runs[(data_slew, clock_slew)], found, ROUNDING)
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_table_that_follows_a_lead_finds_its_own_answers_in_fewer_runs(monkeypatch, kind):
+    runs = {}
+    monkeypatch.setattr(sequential, "margin_run", fake_margins(kind, runs))
+    context = Context(FLOP.cell, TYP, None, 10 * PS)
+    refs = {slew: {"rise": 400 * PS, "fall": 420 * PS} for slew in CONSTRAINT_SLEWS}
+    alone = sequential.constraint_work(context, FLOP, kind, "rise", refs)(None)
+
+    # The lead lies 30 ps off everywhere, so every search after the first
+    # starts within a rounding of its answer.
+    lead = [[value + 0.030 for value in row] for row in alone["values"]]
+    runs.clear()
+    followed = sequential.constraint_work(context, FLOP, kind, "rise", refs, lead)(None)
+    for i, data_slew in enumerate(CONSTRAINT_SLEWS):
+        for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
+            expected = truth(kind, data_slew, clock_slew)
+            found = followed["values"][i][j] * 1e-9
+            assert expected - ROUNDING <= found <= expected + TOLERANCE + ROUNDING
+            assert closed(runs[(data_slew, clock_slew)], found, ROUNDING)
+    assert sum(map(sum, followed["runs"])) < sum(map(sum, alone["runs"]))
+
+
+def test_each_later_path_follows_a_like_one():
+    paths = sequential.paths(LIBRARY["idsel_selff2_1"])
+    assert {path.key: lead.key for path, lead in sequential.leaders(paths).items()} == {
+        "D1": "D0", "S_inverted": "S"}
+    assert sequential.leaders(sequential.paths(LIBRARY["idsel_dff_1"])) == {}
+
+
 @pytest.mark.parametrize("margin, fault", [
     pytest.param(1.0, "never fails", id="never fails"),
     pytest.param(-1.0, "never passes", id="never passes"),

@@ -84,10 +84,38 @@ def test_a_broken_ff_table_is_refused(tmp_path, edit, fault):
         load(path)
 
 
-def test_a_flip_flop_with_a_data_function_is_not_characterised_yet():
+def test_an_inverting_data_function_is_one_inverted_path():
     cell = dataclasses.replace(CELL, ff={"clocked_on": "CLK", "next_state": "!D"})
-    with pytest.raises(CharacteriseError, match="next_state !D is not one input pin"):
-        sequential.flop(cell)
+    path, = sequential.paths(cell)
+    assert (path.data, path.invert, path.sides, path.when) == ("D", True, (), "")
+    assert (path.level(0), path.level(1)) == (1, 0)
+
+
+def test_each_data_pin_of_the_sel_flip_flop_is_a_path():
+    found = [(path.key, path.sides, path.when) for path in sequential.paths(LIBRARY["idsel_selff2_1"])]
+    assert found == [
+        ("D0",         (("D1", 0), ("S", 0)), "!S"),
+        ("D1",         (("D0", 0), ("S", 1)), "S"),
+        ("S",          (("D0", 0), ("D1", 1)), ""),
+        ("S_inverted", (("D0", 1), ("D1", 0)), ""),
+    ]
+
+
+@pytest.mark.parametrize("next_state, fault", [
+    pytest.param("D & E", "next_state reads E, which is no data input", id="no such pin"),
+    pytest.param("D & CLK", "next_state reads CLK, which is no data input", id="clock as data"),
+    pytest.param("D &", "next_state: .* an operand is missing", id="garbled"),
+])
+def test_a_next_state_the_characteriser_cannot_take_fails(next_state, fault):
+    cell = dataclasses.replace(CELL, ff={"clocked_on": "CLK", "next_state": next_state})
+    with pytest.raises(CharacteriseError, match=fault):
+        sequential.paths(cell)
+
+
+def test_a_data_input_the_next_state_never_reads_fails():
+    cell = dataclasses.replace(LIBRARY["idsel_selff2_1"], ff={"clocked_on": "CLK", "next_state": "(S&D1)|(!S&S)"})
+    with pytest.raises(CharacteriseError, match="inputs D0 are neither clock nor data"):
+        sequential.paths(cell)
 
 
 # ----------------------------------------------------------------------
@@ -312,3 +340,60 @@ def test_a_flip_flop_figure_that_cannot_be_fails(edit, fault):
     edit(found)
     with pytest.raises(LibertyError, match=fault):
         sequential_cell(CELL, found)
+
+
+# ----------------------------------------------------------------------
+# Constraints of a select pin
+# ----------------------------------------------------------------------
+
+SELECT = sequential.paths(LIBRARY["idsel_selff2_1"])
+
+
+def searched(skip=()):
+    """Answers of every search of the SEL flip-flop's paths, each table a value of its own."""
+    answers = {}
+    for number, path in enumerate(SELECT):
+        for kind, edge in sequential.TABLES:
+            key = f"{path.key}_{kind}_{edge}"
+            if key not in skip:
+                value = 10 * number + {"setup": 1, "hold": 2}[kind] + {"rise": 0.1, "fall": 0.2}[edge]
+                answers[key] = {"values": [[value] * 3 for _ in range(3)]}
+    return answers
+
+
+def test_a_data_pin_of_one_sense_keeps_its_when_and_its_own_tables():
+    entries = {(entry["pin"], entry["type"]): entry for entry in sequential.constraint_entries(SELECT, searched())}
+    d1 = entries[("D1", "setup_rising")]
+    assert d1["when"] == "S" and "stores" not in d1
+    assert (d1["rise_constraint"][0][0], d1["fall_constraint"][0][0]) == (11.1, 11.2)
+    assert entries[("D0", "hold_rising")]["when"] == "!S"
+
+
+def test_a_select_edge_takes_the_worse_of_storing_either_level():
+    entries = {(entry["pin"], entry["type"]): entry for entry in sequential.constraint_entries(SELECT, searched())}
+    setup = entries[("S", "setup_rising")]
+    assert setup["when"] == ""
+
+    # S rising stores 1 in the S path and 0 in the inverted path, whose
+    # tables are named by the stored value.
+    assert setup["stores"]["rise"] == {"0": [[31.2] * 3] * 3, "1": [[21.1] * 3] * 3}
+    assert setup["rise_constraint"][0][0] == 31.2
+    assert setup["fall_constraint"][0][0] == 31.1
+
+
+@pytest.mark.parametrize("parts, expected", [
+    pytest.param({0: [[5.0, -1.0]], 1: [[4.0, 2.0]]}, [[5.0, 2.0]], id="storing 0 first"),
+    pytest.param({1: [[4.0, 2.0]], 0: [[5.0, -1.0]]}, [[5.0, 2.0]], id="storing 1 first"),
+])
+def test_the_worse_constraint_is_the_larger_in_either_order(parts, expected):
+    assert sequential.worst(parts, {0, 1}, "S setup") == expected
+
+
+@pytest.mark.parametrize("missing, fault", [
+    pytest.param("S_inverted_setup_fall", "S setup on its rise: no search storing 0", id="storing 0"),
+    pytest.param("S_hold_rise", "S hold on its rise: no search storing 1", id="storing 1"),
+    pytest.param("D0_setup_rise", "D0 setup on its rise: no search storing 1", id="data pin"),
+])
+def test_a_missing_search_of_a_stored_level_fails(missing, fault):
+    with pytest.raises(CharacteriseError, match=fault):
+        sequential.constraint_entries(SELECT, searched({missing}))

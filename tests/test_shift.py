@@ -25,6 +25,22 @@ def test_the_limit_is_the_configurations_row():
     assert limit(CASES / "shift_row.toml") == 50.0
 
 
+@pytest.mark.parametrize("row", sorted(shift.ROWS))
+def test_every_pairing_has_its_row_in_the_configuration(row):
+    assert limit(REPOSITORY / "signoff" / "idsel.toml", row) == 50.0
+
+
+@pytest.mark.parametrize("launch, several, name", [
+    ("idsel_dff_1",    False, "shift_ps"),
+    ("idsel_selff2_1", True,  "from_selff2_1_ps"),
+    ("idsel_dff_1",    True,  "from_dff_1_ps"),
+])
+def test_each_launching_cell_prints_the_figure_its_row_reads(launch, several, name):
+    assert shift.figure_name(launch, several) == name
+    rows = [row for row, figure in shift.FIGURES.items() if figure.endswith(f".{name}")]
+    assert rows and all(shift.ROWS[row][0] == launch for row in rows if several)
+
+
 @pytest.mark.parametrize("value, verdict", [(49.9, False), (50.0, True), (50.1, True)])
 def test_the_limit_just_past_its_end(value, verdict):
     assert judge(value, limit(CASES / "shift_row.toml")) is verdict
@@ -115,7 +131,7 @@ def test_the_shift_is_the_skew_at_which_the_pair_starts_to_fail(tmp_path, monkey
     monkeypatch.setattr(shift, "CONSTRAINT_SLEWS", CONSTRAINT_SLEWS[:1])
     context = Context(CELL, CORNERS["typ"], SCHEMATIC, 10 * PS)
     flop = sequential.flop(CELL)
-    found = shift.shifts(context, tmp_path / "shift")[CONSTRAINT_SLEWS[0]]
+    found = shift.shifts([context], context, tmp_path / "shift")["idsel_dff_1"]["D"][CONSTRAINT_SLEWS[0]]
     rising = found["rise"]["clock_to_q_ps"] - found["rise"]["hold_ps"]
     falling = found["fall"]["clock_to_q_ps"] - found["fall"]["hold_ps"]
     assert found["shift_ps"] == min(rising, falling)
@@ -130,3 +146,47 @@ def test_the_shift_is_the_skew_at_which_the_pair_starts_to_fail(tmp_path, monkey
         deck = skewed_pair(context, flop, nodes, states, CONSTRAINT_SLEWS[0], skew * PS, reference)
         levels[name] = ngspice.run(deck, tmp_path / name, ["level"])["level"]
     assert levels["short"] < middle < levels["long"]
+
+
+# ----------------------------------------------------------------------
+# Starts from the characterised tables
+# ----------------------------------------------------------------------
+
+SELECT_PATHS = {path.key: path for path in sequential.paths(LIBRARY["idsel_selff2_1"])}
+
+
+def characterised_tables():
+    """Hold tables in ns whose every entry tells its data slew row, clock slew column and store."""
+    def table(base):
+        return [[base + 10 * i + j for j in range(3)] for i in range(3)]
+    return {"constraints": [
+        {"pin": "D0", "type": "hold_rising", "rise_constraint": table(100), "fall_constraint": table(200)},
+        {"pin": "S", "type": "hold_rising", "stores": {"rise": {"1": table(300), "0": table(400)},
+                                                       "fall": {"1": table(500), "0": table(600)}}},
+    ]}
+
+
+@pytest.mark.parametrize("path, edge, data_slew, clock_slew, expected", [
+    pytest.param("D0", "rise", 0.02, 0.02, 100, id="grid point"),
+    pytest.param("D0", "fall", 0.16, 0.3, 206, id="between the first two data slews"),
+    pytest.param("D0", "rise", 9.0, 3.0, 122, id="past the last data slew"),
+    pytest.param("S", "rise", 0.02, 0.02, 300, id="select storing 1 on its rise"),
+    pytest.param("S_inverted", "rise", 0.02, 0.3, 501, id="select storing 1 on its fall"),
+    pytest.param("S_inverted", "fall", 0.02, 0.3, 401, id="select storing 0 on its rise"),
+])
+def test_a_hold_search_starts_from_the_table(path, edge, data_slew, clock_slew, expected):
+    found = shift.table_hold(characterised_tables(), SELECT_PATHS[path], edge, data_slew, clock_slew)
+    assert found == pytest.approx(expected * 1e-9)
+
+
+def test_no_tables_give_no_start(tmp_path):
+    assert shift.characterised(tmp_path / "missing.json") is None
+    assert shift.table_hold(None, SELECT_PATHS["D0"], "rise", 0.02, 0.02) is None
+    assert shift.table_hold(characterised_tables(), SELECT_PATHS["D1"], "rise", 0.02, 0.02) is None
+
+
+def test_garbled_tables_fail(tmp_path):
+    path = tmp_path / "idsel_selff2_1.json"
+    path.write_text('{"constraints": [')
+    with pytest.raises(ShiftError, match="does not read"):
+        shift.characterised(path)

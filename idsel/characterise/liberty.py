@@ -243,6 +243,8 @@ def sequential_cell(cell, figures):
             for entry in sorted(constraints, key=lambda entry: entry["type"]):
                 lines += ["      timing () {", f'        related_pin : "{entry["related_pin"]}";',
                           f"        timing_type : {entry['type']};"]
+                if entry.get("when"):
+                    lines += [f'        when : "{entry["when"]}";', f'        sdf_cond : "{entry["when"]}";']
                 for kind in ("rise_constraint", "fall_constraint"):
                     lines += _table(kind, "constraint_3x3", entry[kind], cell.drive, 8,
                                     CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, signed=True)

@@ -24,6 +24,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+def figure(name, text):
+    """The finite number that a printed figure holds."""
+    try:
+        number = float(text)
+    except ValueError:
+        raise SimulationError(f"{name} = {text} is not a number") from None
+    if not math.isfinite(number):
+        raise SimulationError(f"{name} = {text} is not finite")
+    return number
+
+
 def results(text, expected):
     """The figures a run printed, each of the expected names present once and numeric."""
     found = {}
@@ -38,15 +49,9 @@ def results(text, expected):
         name, text_value = match.groups()
         if not text_value:
             raise SimulationError(f"{name} has no value (a failed measure)")
-        try:
-            number_value = float(text_value)
-        except ValueError:
-            raise SimulationError(f"{name} = {text_value} is not a number") from None
-        if not math.isfinite(number_value):
-            raise SimulationError(f"{name} = {text_value} is not finite")
         if name in found:
             raise SimulationError(f"{name} is printed twice")
-        found[name] = number_value
+        found[name] = figure(name, text_value)
     missing = [name for name in expected if name not in found]
     if missing:
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")

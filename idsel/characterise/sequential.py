@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from idsel.characterise import decks, ngspice, search
 from idsel.characterise.combinational import (RETRIES, SETTLED, CharacteriseError, Group, extra_time,
-                                              inputs, refuse_static)
-from idsel.characterise.function import condition
+                                              inputs, refuse_static, slowest)
+from idsel.characterise.function import Function, FunctionError, condition, sensitising
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEWS, SPECIFY_LOAD, loads, ramp
 from idsel.netlist import NetlistError, subcircuit
 
@@ -85,16 +85,36 @@ PULSES = {
 }
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Flop:
+    """One data path of a flip-flop: the moving data pin, the other data pins held, and its sense."""
     cell:   object
     clock:  str
     data:   str
     output: str
+    sides:  tuple = ()
+    invert: bool  = False
+    when:   str   = ""
 
     @property
     def constraint_load(self):
         return round(SPECIFY_LOAD * self.cell.drive, 6)
+
+    @property
+    def key(self):
+        return f"{self.data}_inverted" if self.invert else self.data
+
+    def level(self, value):
+        """The data pin's level that stores value."""
+        return int(bool(value) != self.invert)
+
+    def side_sources(self, vdd, suffix=""):
+        return [f"V{pin}{suffix} {pin}{suffix} 0 {vdd * level:g}\n" for pin, level in self.sides]
+
+    def pins(self, data):
+        """Every data input's level, in the cell's order, in a state whose data pin stores data."""
+        levels = {**{pin: bool(level) for pin, level in self.sides}, self.data: bool(self.level(data))}
+        return {pin: levels[pin] for pin in inputs(self.cell) if pin in levels}
 
 
 @dataclass(frozen=True)
@@ -105,21 +125,50 @@ class Job:
     work: object
 
 
-def flop(cell):
+def paths(cell):
+    """Each data path of the flip-flop, the first the one that clock-to-output and pulse widths take.
+
+    A data pin that moves the next state in one sense has one path, held in
+    the first side state that lets it through. A select pin moves it in both
+    senses, and each sense is a path of its own, one storing the pin's level
+    and one its complement.
+    """
     ff = cell.ff
     if not ff:
         raise CharacteriseError(f"{cell.name} has no ff table in the manifest")
     names = inputs(cell)
-    if ff["next_state"] not in names:
-        raise CharacteriseError(f"{cell.name}: next_state {ff['next_state']} is not one input pin; "
-                                f"only a plain D flip-flop is characterised")
+    try:
+        function = Function(ff["next_state"])
+    except FunctionError as error:
+        raise CharacteriseError(f"{cell.name}: next_state: {error}") from None
+    data = [name for name in names if name != ff["clocked_on"]]
+    unknown = [name for name in function.pins if name not in data]
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: next_state reads {', '.join(unknown)}, which is no data input")
     outputs = [pin for pin in cell.signal_pins if pin.direction == "output"]
     if len(outputs) != 1 or outputs[0].function != "IQ":
         raise CharacteriseError(f"{cell.name}: a flip-flop has one output, Q = IQ")
-    extra = sorted(set(names) - {ff["clocked_on"], ff["next_state"]})
+    extra = [name for name in data if name not in function.pins]
     if extra:
         raise CharacteriseError(f"{cell.name}: inputs {', '.join(extra)} are neither clock nor data")
-    return Flop(cell, ff["clocked_on"], ff["next_state"], outputs[0].name)
+    found = []
+    for pin in data:
+        sides = sensitising(function, pin, data)
+        senses = [sense for sense in ("positive_unate", "negative_unate") if any(each == sense for _, each in sides)]
+        for sense in senses:
+            chosen = [side for side, each in sides if each == sense]
+            held = {name: level for name, level in chosen[0].items()
+                    if all(side[name] == level for side in chosen)}
+            when = condition(held) if len(senses) == 1 else ""
+            found.append(Flop(cell, ff["clocked_on"], pin, outputs[0].name,
+                              tuple((name, int(level)) for name, level in chosen[0].items()),
+                              sense == "negative_unate", when))
+    return found
+
+
+def flop(cell):
+    """The flip-flop's first data path."""
+    return paths(cell)[0]
 
 
 def internal_nodes(netlist, cell):
@@ -165,8 +214,10 @@ def _pwl(levels, vdd):
 
 def _sources(flop, start, vdd, load):
     clock, data, _ = start
+    level = flop.level(data)
     return [f"V{flop.clock} {flop.clock} 0 pwl(0 {vdd * clock:g} 1 {vdd * clock:g})\n",
-            f"V{flop.data} {flop.data} 0 pwl(0 {vdd * data:g} 1 {vdd * data:g})\n",
+            f"V{flop.data} {flop.data} 0 pwl(0 {vdd * level:g} 1 {vdd * level:g})\n",
+            *flop.side_sources(vdd),
             f"Cload {flop.output} 0 {load * 1e-12:.6e}\n"]
 
 
@@ -183,7 +234,7 @@ def preparation_deck(context, flop, nodes, wait):
     records = []
     time = decks.START
     for pin, level, state in PREPARATION:
-        edges[pin].append((time, length, level))
+        edges[pin].append((time, length, level if pin == "clock" else flop.level(level)))
         time += length + wait
         if state is not None:
             records.append((state, time))
@@ -191,7 +242,7 @@ def preparation_deck(context, flop, nodes, wait):
              decks.instance(flop.cell)]
     lines += _sources(flop, (0, 0, 0), vdd, flop.constraint_load)
     commands = [f"alter @V{flop.clock}[pwl] = {_pwl((0, edges['clock']), vdd)}",
-                f"alter @V{flop.data}[pwl] = {_pwl((0, edges['data']), vdd)}",
+                f"alter @V{flop.data}[pwl] = {_pwl((flop.level(0), edges['data']), vdd)}",
                 f"tran {context.step:.3e} {time + context.step:.6e} 0 {context.step:.3e}"]
     names = []
     for state, end in records:
@@ -263,10 +314,10 @@ def clock_deck(context, flop, nodes, states, slew, points):
         spans = windows(slew, extra, len(SEQUENCE) if index == 0 else SHORT)
         edges = {"clock": [], "data": []}
         for (begin, _), (pin, level, _) in zip(spans, SEQUENCE):
-            edges[pin].append((begin, length, level))
+            edges[pin].append((begin, length, level if pin == "clock" else flop.level(level)))
         end = spans[-1][0] + spans[-1][1]
         commands += [f"alter @V{flop.clock}[pwl] = {_pwl((start[0], edges['clock']), vdd)}",
-                     f"alter @V{flop.data}[pwl] = {_pwl((start[1], edges['data']), vdd)}",
+                     f"alter @V{flop.data}[pwl] = {_pwl((flop.level(start[1]), edges['data']), vdd)}",
                      f"alter Cload {load * 1e-12:.6e}",
                      f"tran {context.step:.3e} {end + context.step:.6e} 0 {context.step:.3e}",
                      f"meas tran delay_rise trig {clock} val={middle:.6g} rise=1 targ {data} val={middle:.6g} rise=1",
@@ -304,11 +355,12 @@ def leakage_deck(context, flop, nodes, states):
     for number, (state, values) in enumerate(sorted(states.items())):
         clock, data, _ = state
         ports = {"VDD": f"vdd{number}", "VSS": "0", flop.clock: f"clock{number}", flop.data: f"data{number}",
-                 flop.output: f"out{number}"}
+                 flop.output: f"out{number}", **{pin: f"{pin}{number}" for pin, _ in flop.sides}}
         lines.append(f"Xcell{number} {' '.join(ports[port] for port in flop.cell.ports)} {flop.cell.name}\n")
         lines.append(f"Vvdd{number} vdd{number} 0 {vdd:g}\n")
         lines.append(f"Vclock{number} clock{number} 0 {vdd * clock:g}\n")
-        lines.append(f"Vdata{number} data{number} 0 {vdd * data:g}\n")
+        lines.append(f"Vdata{number} data{number} 0 {vdd * flop.level(data):g}\n")
+        lines += flop.side_sources(vdd, str(number))
         lines.append(f".nodeset v(out{number})={values[flop.output]:.6g}\n")
         lines += [f".nodeset v(xcell{number}.{node.lower()})={values[node]:.6g}\n" for node in nodes]
         commands += [f"let leakage_{number} = -i(Vvdd{number}) * {vdd:g}",
@@ -367,22 +419,34 @@ def margin_run(session, context, flop, clock_points, data_points, at, end, risin
 # Clock to output
 # ----------------------------------------------------------------------
 
+def whole(cell):
+    """Every slew index with every load of the cell."""
+    return {index: list(loads(cell.drive)) for index in range(len(SLEWS))}
+
+
 def clock_grid(context, flop, nodes, states, run):
     """Every slew and load of the clock-to-output transient, each settled."""
+    return clock_grids(context, [(flop, nodes, states, whole(flop.cell))], run)[flop]
+
+
+def clock_grids(context, paths_run, run):
+    """The clock-to-output transient of each (path, nodes, states, loads by slew index), each settled."""
     vdd = context.corner.vdd
-    rows = {}
+    rows = {flop: {} for flop, *_ in paths_run}
+    prepared = {flop: (nodes, states) for flop, nodes, states, _ in paths_run}
     offset = {}
-    pending = {index: [(load, extra_time(load)) for load in loads(flop.cell.drive)] for index in range(len(SLEWS))}
+    pending = {(flop, index): [(load, extra_time(load)) for load in chosen_loads]
+               for flop, _, _, by_slew in paths_run for index, chosen_loads in by_slew.items() if chosen_loads}
     for attempt in range(RETRIES + 1):
         tag = f"_retry{attempt}" if attempt else ""
-        groups = {index: Group(f"clock_slew{index}{tag}",
-                               clock_deck(context, flop, nodes, states, SLEWS[index], chosen),
-                               tuple(clock_names(len(chosen))))
-                  for index, chosen in pending.items()}
+        groups = {(flop, index): Group(f"clock_{flop.key}_slew{index}{tag}",
+                                       clock_deck(context, flop, *prepared[flop], SLEWS[index], chosen),
+                                       tuple(clock_names(len(chosen))))
+                  for (flop, index), chosen in pending.items()}
         results = run(list(groups.values()))
         again = {}
-        for index, group in groups.items():
-            for position, (load, extra) in enumerate(pending[index]):
+        for (flop, index), group in groups.items():
+            for position, (load, extra) in enumerate(pending[(flop, index)]):
                 measured = {name[len(f"p{position}_"):]: value for name, value in results[group.key].items()
                             if name.startswith(f"p{position}_")}
                 spans = windows(SLEWS[index], extra, len(SEQUENCE) if position == 0 else SHORT)
@@ -390,20 +454,20 @@ def clock_grid(context, flop, nodes, states, run):
                        for number in range(len(spans))}
                 late = [number for number in now if abs(now[number]) > SETTLED * vdd]
                 if late:
-                    refuse_static(offset.get((index, load), {}), now, late,
+                    refuse_static(offset.get((flop, index, load), {}), now, late,
                                   f"{flop.cell.name} at {context.corner.name}: {flop.output}",
                                   lambda number: f"in window {number + 1} at slew {SLEWS[index]} ns, load {load} pF")
-                    offset[(index, load)] = now
-                    again.setdefault(index, []).append((load, 2 * extra))
+                    offset[(flop, index, load)] = now
+                    again.setdefault((flop, index), []).append((load, 2 * extra))
                 else:
-                    rows[(index, load)] = {**measured, **{f"window_{number}": span
-                                                          for number, (_, span) in enumerate(spans)}}
+                    rows[flop][(index, load)] = {**measured, **{f"window_{number}": span
+                                                                for number, (_, span) in enumerate(spans)}}
         if not again:
             return rows
         pending = again
-    failed = "; ".join(f"slew {SLEWS[index]} ns, load {load} pF" for index, chosen in pending.items()
-                       for load, _ in chosen)
-    raise CharacteriseError(f"{flop.cell.name} at {context.corner.name}: the output never settles for {failed}")
+    failed = "; ".join(f"{flop.key} path at slew {SLEWS[index]} ns, load {load} pF"
+                       for (flop, index), chosen in pending.items() for load, _ in chosen)
+    raise CharacteriseError(f"{context.cell.name} at {context.corner.name}: the output never settles for {failed}")
 
 
 # ----------------------------------------------------------------------
@@ -434,9 +498,9 @@ def constraint_point(context, flop, kind, table, data_slew, clock_slew, referenc
     offset = -x if kind == "setup" else x
     clock_time = decks.START + max(clock_length / 2, data_length / 2 - offset)
     data_time = clock_time + offset
-    before = table["start"][1]
+    before, after = flop.level(table["start"][1]), flop.level(table["data"])
     clock_points = [(0.0, 0.0), *_edge(0, 1, clock_time, clock_length, vdd)]
-    data_points = [(0.0, vdd * before), *_edge(before, table["data"], data_time, data_length, vdd)]
+    data_points = [(0.0, vdd * before), *_edge(before, after, data_time, data_length, vdd)]
     return clock_points, data_points, clock_time + CRITERION * reference, clock_time + WINDOW * reference
 
 
@@ -456,8 +520,13 @@ def coarse_span(data_slew, clock_slew, reference):
     return (ramp(clock_slew) + ramp(data_slew)) * 1e-9 + 3 * reference
 
 
-def constraint_work(context, flop, kind, edge, refs):
-    """The work of one constraint table: every search of its grid on one session."""
+def constraint_work(context, flop, kind, edge, refs, lead=None):
+    """The work of one constraint table: every search of its grid on one session.
+
+    A table with a lead, the same table of a like path already searched,
+    starts each search from the lead's answer there, moved by the
+    difference of the two at the first grid point.
+    """
     table = TABLES[(kind, edge)]
     sign = -1 if kind == "setup" else 1
 
@@ -469,7 +538,10 @@ def constraint_work(context, flop, kind, edge, refs):
                 measure = constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference)
                 span = coarse_span(data_slew, clock_slew, reference)
                 try:
-                    if i == 0 and j == 0:
+                    if lead is not None:
+                        moved = answers[(0, 0)] - lead[0][0] * 1e-9 if answers else 0.0
+                        found = search.warm(measure, lead[i][j] * 1e-9 + moved, -span, span)
+                    elif i == 0 and j == 0:
                         found = search.coarse(measure, -span, span)
                     else:
                         found = search.warm(measure, guess(answers, i, j, refs, table, sign), -span, span)
@@ -510,7 +582,7 @@ def pulse_work(context, flop, level, stored, refs):
 
     def work(session):
         answers, runs = [], []
-        data_points = [(0.0, context.corner.vdd * start[1])]
+        data_points = [(0.0, context.corner.vdd * flop.level(start[1]))]
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
             reference = refs[clock_slew][output]
 
@@ -554,73 +626,175 @@ def _spent(runner, before):
             "cpu_seconds": round(after[2] - before[2], 3), "wall_seconds": round(after[3] - before[3], 3)}
 
 
+def leakage_when(flop, state):
+    clock, data, output = state
+    return condition({flop.clock: bool(clock), **flop.pins(data), flop.output: bool(output)})
+
+
+def stored_leakage(context, every, prepared, runner):
+    """Leakage power in pW of every stored state of every path, each state once."""
+    vdd = context.corner.vdd
+    built = {flop: leakage_deck(context, flop, *prepared[flop]) for flop in every}
+    leaked = runner([Group(f"leakage_{flop.key}", deck, tuple(names)) for flop, (deck, names) in built.items()])
+    found = {}
+    for flop in every:
+        measured = leaked[f"leakage_{flop.key}"]
+        for number, state in enumerate(sorted(prepared[flop][1])):
+            if abs(measured[f"output_{number}"] - vdd * state[2]) > 0.1 * vdd:
+                raise CharacteriseError(f"{context.cell.name} at {context.corner.name}: the leakage run lost "
+                                        f"state {state_key(state)} of the {flop.key} path")
+            found.setdefault(leakage_when(flop, state), measured[f"leakage_{number}"] * 1e12)
+    return [{"when": when, "power": power} for when, power in found.items()]
+
+
+def worst(parts, levels, where):
+    """The larger constraint at each grid point over the tables of each stored level, all of which must be there."""
+    missing = sorted(level for level in levels if level not in parts)
+    if missing:
+        raise CharacteriseError(f"{where}: no search storing {', '.join(map(str, missing))}")
+    tables = [parts[level] for level in sorted(levels)]
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][i]))]
+            for i in range(len(tables[0]))]
+
+
+def leaders(every):
+    """The path that each later path follows: the first of its own pin, or else the first of a pin of one path."""
+    counts = {}
+    for flop in every:
+        counts[flop.data] = counts.get(flop.data, 0) + 1
+    found = {}
+    for index, flop in enumerate(every):
+        earlier = every[:index]
+        same = [other for other in earlier if other.data == flop.data]
+        like = [other for other in earlier if counts[other.data] == 1 == counts[flop.data]]
+        if same or like:
+            found[flop] = (same or like)[0]
+    return found
+
+
+def constraint_entries(every, answers):
+    """Setup and hold of each data pin; a pin with two paths takes the worse of storing either level."""
+    by_pin = {}
+    for flop in every:
+        by_pin.setdefault(flop.data, []).append(flop)
+    entries = []
+    for pin, chosen in by_pin.items():
+        clock = chosen[0].clock
+        for kind in ("setup", "hold"):
+            entry = {"pin": pin, "related_pin": clock, "type": f"{kind}_rising",
+                     "when": chosen[0].when if len(chosen) == 1 else ""}
+            stores = {}
+            for edge in ("rise", "fall"):
+                parts = {}
+                for flop in chosen:
+                    table = edge if not flop.invert else {"rise": "fall", "fall": "rise"}[edge]
+                    key = f"{flop.key}_{kind}_{table}"
+                    if key in answers:
+                        parts[int(table == "rise")] = answers[key]["values"]
+                levels = {int((edge == "rise") != flop.invert) for flop in chosen}
+                entry[f"{edge}_constraint"] = worst(parts, levels, f"{pin} {kind} on its {edge}")
+                stores[edge] = {str(level): table for level, table in sorted(parts.items())}
+            if len(chosen) > 1:
+                entry["stores"] = stores
+            entries.append(entry)
+    return entries
+
+
 def characterise(context, runner):
     """A flip-flop's figures at one corner in Liberty units, and the cost of each phase."""
     cell, vdd = context.cell, context.corner.vdd
-    ff = flop(cell)
+    every = paths(cell)
+    main = every[0]
     cost = {}
 
     # stored states by real edges
     before = _phase(runner)
-    nodes, states = prepare(context, ff, runner)
+    prepared = {flop: prepare(context, flop, runner) for flop in every}
     cost["prepare"] = _spent(runner, before)
 
-    # clock to output over the grid, and leakage
+    # leakage
     before = _phase(runner)
-    deck, names = leakage_deck(context, ff, nodes, states)
-    leaked = runner([Group("leakage", deck, tuple(names))])["leakage"]
+    figures = {"arcs": [], "constraints": [], "pulse": {}, "pins": {}, "pin_power": {},
+               "leakage": stored_leakage(context, every, prepared, runner)}
     cost["leakage"] = _spent(runner, before)
-    before = _phase(runner)
-    rows = clock_grid(context, ff, nodes, states, runner)
-    cost["clock"] = _spent(runner, before)
-
-    figures = {"arcs": [], "constraints": [], "pulse": {}, "pins": {}, "pin_power": {}, "leakage": []}
-    for number, state in enumerate(sorted(states)):
-        clock, data, output = state
-        if abs(leaked[f"output_{number}"] - vdd * output) > 0.1 * vdd:
-            raise CharacteriseError(f"{cell.name} at {context.corner.name}: the leakage run lost state "
-                                    f"{state_key(state)}")
-        when = condition({ff.clock: bool(clock), ff.data: bool(data), ff.output: bool(output)})
-        figures["leakage"].append({"when": when, "power": leaked[f"leakage_{number}"] * 1e12})
     standing = sum(entry["power"] for entry in figures["leakage"]) / len(figures["leakage"]) * 1e-12
+
+    # Clock to output: the whole grid on the first path. Another path runs
+    # the first load at every slew where it gives its pin's power, and the
+    # constraint load at the constraint slews, for its references and for
+    # the comparison of the paths. A path slower there on one output edge
+    # gives that edge's tables, from a grid of its own.
+    before = _phase(runner)
+    own = {}
+    for flop in every:
+        own.setdefault(flop.data, flop)
+    first_load, probe_load = loads(cell.drive)[0], main.constraint_load
+    probe_index = SLEWS.index(CONSTRAINT_SLEWS[len(CONSTRAINT_SLEWS) // 2])
+
+    def reduced(flop):
+        by_slew = {index: [first_load] if own[flop.data] is flop else [] for index in range(len(SLEWS))}
+        for slew in CONSTRAINT_SLEWS:
+            by_slew[SLEWS.index(slew)].append(probe_load)
+        return by_slew
+
+    grids = clock_grids(context, [(flop, *prepared[flop], whole(cell) if flop is main else reduced(flop))
+                                  for flop in every], runner)
+    chosen = {edge: slowest({flop: grids[flop][(probe_index, probe_load)][f"delay_{edge}"] for flop in every})
+              for edge in ("rise", "fall")}
+    more = [flop for flop in dict.fromkeys(chosen.values()) if flop is not main]
+    if more:
+        grids.update(clock_grids(context, [(flop, *prepared[flop], whole(cell)) for flop in more], runner))
+    cost["clock"] = _spent(runner, before)
 
     def energy(measured, number, load=0.0):
         internal = -vdd * measured[f"supply_{number}"] - standing * measured[f"window_{number}"]
         return (internal - load * 1e-12 * vdd * vdd) * 1e12
 
-    first_load = loads(cell.drive)[0]
-
-    def grid(convert):
+    def grid(flop, convert):
+        rows = grids[flop]
         return [[convert(rows[(i, load)], load) for load in loads(cell.drive)] for i in range(len(SLEWS))]
 
     # The output's energy is that of its clock edge less the same edge that
     # moves no output, which the clock pin carries.
-    quiet = {id(rows[(i, load)]): energy(rows[(i, first_load)], QUIET_RISE)
-             for i in range(len(SLEWS)) for load in loads(cell.drive)}
+    def quiet(flop):
+        rows = grids[flop]
+        return {id(rows[(i, load)]): energy(rows[(i, first_load)], QUIET_RISE)
+                for i in range(len(SLEWS)) for load in loads(cell.drive)}
+
+    rising, falling = chosen["rise"], chosen["fall"]
+    quiet_rise, quiet_fall = quiet(rising), quiet(falling)
     figures["arcs"].append({
-        "output": ff.output, "pin": ff.clock, "sense": "non_unate", "type": "rising_edge", "when": "",
-        "cell_rise": grid(lambda m, _: m["delay_rise"] * 1e9),
-        "rise_transition": grid(lambda m, _: m["slew_rise"] * 1e9),
-        "cell_fall": grid(lambda m, _: m["delay_fall"] * 1e9),
-        "fall_transition": grid(lambda m, _: m["slew_fall"] * 1e9),
-        "rise_power": grid(lambda m, load: energy(m, RISING_OUTPUT, load) - quiet[id(m)]),
-        "fall_power": grid(lambda m, _: energy(m, FALLING_OUTPUT) - quiet[id(m)]),
+        "output": main.output, "pin": main.clock, "sense": "non_unate", "type": "rising_edge", "when": "",
+        "paths": {"rise": rising.key, "fall": falling.key},
+        "cell_rise": grid(rising, lambda m, _: m["delay_rise"] * 1e9),
+        "rise_transition": grid(rising, lambda m, _: m["slew_rise"] * 1e9),
+        "cell_fall": grid(falling, lambda m, _: m["delay_fall"] * 1e9),
+        "fall_transition": grid(falling, lambda m, _: m["slew_fall"] * 1e9),
+        "rise_power": grid(rising, lambda m, load: energy(m, RISING_OUTPUT, load) - quiet_rise[id(m)]),
+        "fall_power": grid(falling, lambda m, _: energy(m, FALLING_OUTPUT) - quiet_fall[id(m)]),
     })
-    figures["pin_power"] = {
-        ff.clock: {"rise_power": [energy(rows[(i, first_load)], QUIET_RISE) for i in range(len(SLEWS))],
-                   "fall_power": [energy(rows[(i, first_load)], QUIET_FALL) for i in range(len(SLEWS))]},
-        ff.data: {"rise_power": [energy(rows[(i, first_load)], DATA_RISE) for i in range(len(SLEWS))],
-                  "fall_power": [energy(rows[(i, first_load)], DATA_FALL) for i in range(len(SLEWS))]},
-    }
+
+    # Each data pin's power and capacitance come from its first path, the
+    # clock's from the first path of all.
+    windows = {main.clock: (main, "clock", {"rise": (0, 3, 5), "fall": (1, 4, 6)})}
+    main_rows = grids[main]
+    figures["pin_power"][main.clock] = {
+        "rise_power": [energy(main_rows[(i, first_load)], QUIET_RISE) for i in range(len(SLEWS))],
+        "fall_power": [energy(main_rows[(i, first_load)], QUIET_FALL) for i in range(len(SLEWS))]}
+    for pin, flop in own.items():
+        rise, fall = (DATA_FALL, DATA_RISE) if flop.invert else (DATA_RISE, DATA_FALL)
+        rows = grids[flop]
+        figures["pin_power"][pin] = {
+            "rise_power": [energy(rows[(i, first_load)], rise) for i in range(len(SLEWS))],
+            "fall_power": [energy(rows[(i, first_load)], fall) for i in range(len(SLEWS))]}
+        windows[pin] = (flop, "data", {"rise": (rise,), "fall": (fall,)})
 
     # pin capacitance, charge over swing at every grid point
-    windows = {ff.clock: ("clock", {"rise": (0, 3, 5), "fall": (1, 4, 6)}),
-               ff.data: ("data", {"rise": (DATA_RISE,), "fall": (DATA_FALL,)})}
-    for pin, (quantity, edges) in windows.items():
+    for pin, (flop, quantity, edges) in windows.items():
         figures["pins"][pin] = {}
         for edge, numbers in edges.items():
             values = []
-            for measured in rows.values():
+            for measured in grids[flop].values():
                 for number in (number for number in numbers if f"{quantity}_{number}" in measured):
                     charge = measured[f"{quantity}_{number}"]
                     values.append((-charge if edge == "rise" else charge) / vdd * 1e12)
@@ -629,26 +803,43 @@ def characterise(context, runner):
             figures["pins"][pin][f"{edge}_capacitance"] = sum(values) / len(values)
             figures["pins"][pin][f"{edge}_capacitance_range"] = [min(values), max(values)]
 
-    # setup, hold and pulse width
-    refs = references(ff, rows)
-    jobs = [Job(f"{kind}_{edge}", search_deck(context, ff, nodes, states, TABLES[(kind, edge)]["start"],
-                                              f"{kind} {edge}"),
-                constraint_work(context, ff, kind, edge, refs)) for kind, edge in TABLES]
-    jobs += [Job(f"pulse_{level}_{stored}", search_deck(context, ff, nodes, states, PULSES[(level, stored)]["start"],
-                                                         f"{level} pulse storing {stored}"),
-                 pulse_work(context, ff, level, stored, refs)) for level, stored in PULSES]
+    # Setup and hold of every path, pulse width of the first. A path that
+    # follows a like one searches after it, from its answers.
+    refs = {flop: references(flop, grids[flop]) for flop in every}
+    leads = leaders(every)
+
+    # A path that stores its pin's complement follows the table of its
+    # lead that moves the pin the same way.
+    def lead(flop, kind, edge, answers):
+        if flop not in leads:
+            return None
+        other = leads[flop]
+        moved = edge if other.invert == flop.invert else {"rise": "fall", "fall": "rise"}[edge]
+        return answers[f"{other.key}_{kind}_{moved}"]["values"]
+
+    def table_jobs(chosen, answers):
+        return [Job(f"{flop.key}_{kind}_{edge}",
+                    search_deck(context, flop, *prepared[flop], TABLES[(kind, edge)]["start"], f"{kind} {edge}"),
+                    constraint_work(context, flop, kind, edge, refs[flop], lead(flop, kind, edge, answers)))
+                for flop in chosen for kind, edge in TABLES]
+
+    jobs = table_jobs([flop for flop in every if flop not in leads], {})
+    jobs += [Job(f"pulse_{level}_{stored}",
+                 search_deck(context, main, *prepared[main], PULSES[(level, stored)]["start"],
+                             f"{level} pulse storing {stored}"),
+                 pulse_work(context, main, level, stored, refs[main])) for level, stored in PULSES]
     before = _phase(runner)
     answers = runner.sessions(jobs)
+    following = [flop for flop in every if flop in leads]
+    if following:
+        answers.update(runner.sessions(table_jobs(following, answers)))
     cost["constraints"] = _spent(runner, before)
-    for kind in ("setup", "hold"):
-        figures["constraints"].append({
-            "pin": ff.data, "related_pin": ff.clock, "type": f"{kind}_rising",
-            "rise_constraint": answers[f"{kind}_rise"]["values"],
-            "fall_constraint": answers[f"{kind}_fall"]["values"],
-        })
+    figures["constraints"] = constraint_entries(every, answers)
     figures["pulse"] = pulse_widths(answers)
-    figures["references"] = {str(slew): {edge: value * 1e9 for edge, value in refs[slew].items()}
-                             for slew in CONSTRAINT_SLEWS}
+    figures["references"] = {flop.key: {str(slew): {edge: value * 1e9 for edge, value in refs[flop][slew].items()}
+                                        for slew in CONSTRAINT_SLEWS} for flop in every}
+    figures["paths"] = [{"pin": flop.data, "sides": dict(flop.sides), "inverted": flop.invert, "when": flop.when}
+                        for flop in every]
     figures["searches"] = {key: answer["runs"] for key, answer in answers.items()}
     figures["cost"] = cost
     return figures

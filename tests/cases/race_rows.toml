@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------
+# race_rows.toml  A configuration whose race rows allow 0.10 VDD
+# ----------------------------------------------------------------------
+
+[[spec]]
+name   = "race_dff"
+figure = "race.race_dff"
+max    = 0.10
+unit   = "VDD"
+
+[[spec]]
+name   = "race_selff_d0"
+figure = "race.race_selff_d0"
+max    = 0.10
+unit   = "VDD"
+
+[[spec]]
+name   = "race_selff_d1"
+figure = "race.race_selff_d1"
+max    = 0.10
+unit   = "VDD"
+
+[[spec]]
+name   = "race_selff_s"
+figure = "race.race_selff_s"
+max    = 0.10
+unit   = "VDD"

@@ -13,9 +13,9 @@ Magic's SG13G2 device generators draw the transistors, and klayout.db places and
 flat cells. Each cell is extracted by `signoff extract`, and the characteriser in
 `idsel/characterise/` simulates that netlist in ngspice at the five corners of the locked
 specification and writes the Liberty files and the delays of the Verilog models. The row template
-is described in the IDSEL Row Template, the characterisation method in IDSEL Characterisation,
-the review findings in the IDSEL Design Review and the measured run times in the IDSEL Run
-Budget, all in `doc/`.
+is described in the IDSEL Row Template, the cells in IDSEL Cells, the characterisation method in
+IDSEL Characterisation, the review findings in the IDSEL Design Review and the measured run times
+in the IDSEL Run Budget, all in `doc/`.
 
 ## 2. Cells
 
@@ -65,7 +65,9 @@ The make targets are given in the following table. `make check` is the test comm
 | `make check` | runs the unit tests, the layout and LEF build, the extraction, the characterisation and the sign-off, and prints the time of each step |
 | `make pending` | prints the rows of `signoff/pending` |
 | `make threshold` | prints the extracted inverter's switching threshold at every corner against the window of the `vm` row, outside CI |
-| `make shift` | prints clock-to-Q less hold of `idsel_dff_1` driving `idsel_dff_1` at every corner and clock slew, with the least against the limit of the `shift` row, outside CI |
+| `make shift` | prints clock-to-Q less hold of `idsel_dff_1` driving `idsel_dff_1`, and of `idsel_selff2_1` and `idsel_dff_1` driving each data path of `idsel_selff2_1`, at every corner and clock slew, with the least of each against the limit of its row, outside CI |
+| `make race` | runs the `race` deck on the project's extraction at every corner and prints the move of each receiving flip-flop's Q against the limit of the race rows, outside CI |
+| `make probe-selff` | simulates the schematics of `idsel_selff2_1` and of `idsel_mux2_1` driving `idsel_dff_1` for the design review's finding S4, outside CI |
 | `make study-timestep` | characterises the inverter at 10 ps and 1 ps maximum step and prints the greatest differences, outside CI |
 | `make probe-cold` | simulates the extracted inverter at ss and 3.00 V, hot against cold, outside CI |
 | `make clean` | removes what the build wrote, but keeps `build/venv` |
