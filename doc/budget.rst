@@ -202,6 +202,55 @@ the second output by at most 0.0004 VDD, at the 0.02 ns clock slew, against the 
 second simulation, in which the second flip-flop's clock is delayed. It starts to fail 3 ps past
 the shift that the bench found, and the test holds it within 10 ps.
 
+3.5 Cost of the Multiplexer and the SEL Flip-Flop
+------------------------------------------------
+
+The cost of characterising ``idsel_mux2_1`` and ``idsel_selff2_1`` at each corner is given in the
+following table, from the cost files ``build/characterise/CORNER/CELL.cost.json`` of the run
+``make -j2 lib verilog WORKERS=4`` in the work tree with step 4. Other simulations and solvers
+shared the machine's eight logical CPUs during that run, and ``idsel_dff_1`` took 158.8 CPU s at
+typ in it against 109.0 CPU s when it ran alone on the same day, so the figures stand about 1.45
+times above an unshared run. The table gives them as measured.
+
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| Corner     | Mux        | Mux   | SEL         | SEL clock  | SEL         | SEL   | SEL    |
+|            | transients | CPU s | transients  | CPU s      | constraint  | CPU s | wall s |
+|            |            |       |             |            | CPU s       |       |        |
++============+============+=======+=============+============+=============+=======+========+
+| typ        | 300        | 123.7 | 1,489       | 306.2      | 720.2       | 1,056 | 555    |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| slow       | 372        | 152.7 | 1,596       | 696.3      | 768.1       | 1,494 | 650    |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| slow_cold  | 305        | 131.5 | 1,542       | 424.0      | 619.0       | 1,075 | 352    |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| fast       | 298        | 112.9 | 1,495       | 252.9      | 628.8       | 907   | 396    |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| fast_hot   | 302        | 124.8 | 1,519       | 439.3      | 674.9       | 1,143 | 412    |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+| five       | 1,577      | 645.6 | 7,641       | 2,118.7    | 3,411.0     | 5,674 | 2,365  |
+| corners    |            |       |             |            |             |       |        |
++------------+------------+-------+-------------+------------+-------------+-------+--------+
+
+The mux took 10.8 CPU minutes and the SEL flip-flop 94.6 CPU minutes over the five corners as
+measured, about 7.4 and 65 CPU minutes at the unshared rate. The SEL flip-flop costs about six
+times the D flip-flop, since it searches 16 setup and hold tables at each corner against four,
+runs the clock-to-Q grid on a second path whose falling and rising output were the slower, and
+simulates 41 transistors and the wiring of a cell of 80 sites. Its preparation and leakage runs
+took about 30 CPU s a corner. The characterisation of the four cells with logic took 7,215 CPU s
+as measured, about 4,980 CPU s at the unshared rate, or 41.5 minutes of wall time on two cores
+with the cores shared evenly.
+
+3.6 Planted Fault
+-----------------
+
+``signoff run --only faults`` on the work tree with step 4 reported the entry of
+``tests/faults/selff_swapped_inputs.patch`` caught by the item
+``logic:idsel_selff2_1/typ/verilog/Q``, in 104 s of wall time, of which the check took 103 s.
+It runs the item on a clean copy of the project and then on the patched copy, each a ngspice
+run of the SEL flip-flop's 145 logic steps. That is over the minute of design review R6, and the
+row ``plan:time:faults`` of ``signoff/pending`` holds it. In the whole ``signoff run`` the faults
+check took 66 s beside the other checks.
+
 4. Checks of ``signoff run``
 ============================
 
@@ -245,6 +294,12 @@ do not add up to the run's wall time, and each is longer than it would be alone.
 The whole run took 123.9 s of wall time and 242.3 s of CPU, against 39.9 s and 75.4 s for the
 four cells of step 2, so the flip-flop added 2.8 CPU minutes, most of it in arcs and in the
 ``shift`` bench. routed did not run, since the block does not exist yet.
+
+With the seven cells of step 4, ``signoff run signoff/idsel.toml`` in the work tree on the
+machine's eight logical CPUs, shared with other runs, took about 15.5 minutes of wall time. Its
+report gives 858 s for spec (``rails``, ``vm``, ``race`` and the two ``shift`` benches), 777 s
+for arcs, 308 s for logic, 170 s for abutment, 66 s for faults and 42 s for drc, each measured
+while the others ran beside it.
 
 5. Budget
 =========

@@ -5,7 +5,8 @@ IDSEL Design Review
 This review lists each failing case found in the design with its severity, the fix taken or the
 reason for none, and the test or run that covers it. Section 1 holds the findings of the Design
 Review of the Architecture, section 2 those of the repair step that followed step 1, section 3
-those of step 2, section 4 those of step 3 and section 5 those of the repair after step 3. Where
+those of step 2, section 4 those of step 3, section 5 those of the repair after step 3 and
+section 6 those of step 4. Where
 a test or run is named, it is part of ``make check`` unless the table says otherwise. Rows whose
 covering run comes with a later step stand in ``signoff/pending`` until then.
 
@@ -568,3 +569,160 @@ input found in the commands (B1 to B9). Each covering test runs in ``make check`
      - The README names the system packages that ``.ci/run`` installs and the commands ``make``
        and ``make check``.
      - ``tests/test_readme.py`` compares the packages with those of ``.ci/run``.
+
+6. Findings in Step 4
+=====================
+
+The following table gives the runs that the Design Review of the Architecture asks of step 4
+(S4, U1 to U3, R2, R6 and R7) and the findings of step 4 itself (F1 to F8). The schematic runs
+are those of ``make probe-selff`` (``python -m idsel.characterise.selprobe``), which ran before
+the layout of ``idsel_selff2_1`` existed, outside CI. Its figures are at tt, 3.30 V and 27 °C
+unless the row names another corner, with every input of the study driven by ``idsel_inv_1``
+from a 0.1 ns ramp and Q loading four ``idsel_inv_1`` inputs (the architecture, section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - S4
+     - The first plan's SEL flip-flop lost to the mux2 plus D flip-flop pair on the select path.
+     - blocker
+     - The steered clocks of the architecture, section 3.3. On the schematics the paper's delay
+       (setup plus clock-to-Q) of the SEL flip-flop's worse path, S rising and storing 1, was
+       575.0 ps against 751.4 ps for ``idsel_mux2_1`` driving ``idsel_dff_1``, a gain of
+       23.5 %. The data path gained 26.6 % (500.8 ps on D1 rising against 682.4 ps on A1
+       rising), and from the driving inverter's input the worse path gained 17.7 % (675.3
+       against 820.4 ps). After extraction the worse path, S falling and storing 0, was 721.2 ps
+       against 804.5 ps for the extracted pair, a gain of 10.4 %, and 3.7 % from the driving
+       inverter's input (839.6 against 872.2 ps). The data path gained 16.9 % (587.9 against
+       707.3 ps). The SEL flip-flop's wiring, in a cell of 80 sites, costs its S setup about
+       100 ps over the schematic. With S changing while CLK was low, all 16
+       cases of stored value, D0, D1 and S edge stored the selected input at every corner, and
+       Q moved at most 0.0005 VDD.
+     - ``make probe-selff`` on the schematics, and ``python -m idsel.characterise.selprobe
+       --part delay --netlists build/extracted`` on the extraction, both outside CI. The study
+       of step 6 compares the two designs at three temperatures (pending ``plan:study:selff``).
+   * - U1
+     - A driving cell's resistance in the data path moved S setup away from an ideal ramp's.
+     - serious
+     - D0 and D1 drive their own inverters. S setup with D0 and D1 driven by ``idsel_inv_1``
+       and by straight ramps differed by 0.29 ps at most over the four cases of S edge and
+       stored value (clock slew 0.02 ns, S slew 0.1 ns, Q at 15 fF), against the 2 ps allowed.
+     - ``make probe-selff``, part ``driver``, outside CI. ``tests/test_selprobe.py`` holds the
+       2 ps limit, 2.01 ps failing and 1.99 ps passing.
+   * - U2
+     - A ``race`` bench tested on a copy whose slave opens early could not fail.
+     - serious
+     - The planted copy ``tests/cases/selff_late_gates.patch`` adds input gates whose gate
+       signals are G0, G0B, G1 and G1B delayed by about 1 ns, so the master stays open 1 ns
+       after CLK rises. On the schematics the bench reported 1.02 to 1.04 VDD on D0 and D1 of
+       that copy at every corner, and at most 0.0033 VDD on the cells.
+     - ``tests/test_race.py`` runs the bench at fast with the 3.0 ns clock copies on the
+       patched and the unpatched schematic. The ``race`` rows of ``signoff run`` judge the
+       extracted cells at every corner.
+   * - U3
+     - The overlap of the two input gates when S moves was counted on one edge only.
+     - minor
+     - Both edges are stated. Counting either device of each gate, both gates conducted 103.7 ps
+       when S fell and 98.8 ps when S rose at tt and 27 °C (0.1 ns S edge), 86 to 134 ps over
+       −40 to 125 °C and up to 142.7 ps at slow, longer than the 50 to 86 ps of the probe without
+       input inverters that the architecture quotes. The charge moved between the D0 and D1
+       inverters was at most 1.7 fC for a 0.1 ns S edge and 2.6 fC for a 5 ns one. It flows
+       through the cell's supplies and stands in the internal power of pin S.
+     - ``make probe-selff``, part ``overlap``, outside CI. The energy of each pin, S included,
+       against fresh ngspice runs in ``signoff run`` arcs.
+   * - R2
+     - Characterisation must fit in the 60 minutes of CI with the SEL flip-flop.
+     - blocker
+     - The SEL flip-flop is characterised along four data paths (IDSEL Characterisation,
+       section 4), which costs about five times the D flip-flop. A second path of a like pin
+       starts from the first one's answers, a path that gives no clock tables runs only the
+       rows it needs, and ``make check`` runs two characterisations at once. The IDSEL Run
+       Budget, section 3.5, gives the cost per corner and the estimate of the whole CI.
+     - ``make check`` prints the time of each step.
+   * - R6, R7
+     - The planted fault must need no build and be caught within a minute.
+     - serious
+     - ``tests/faults/selff_swapped_inputs.patch`` exchanges D0 and D1 in
+       ``cells/idsel_selff2_1.v`` only, and its ``[[fault]]`` entry has ``fails = "logic"``.
+       ``signoff run --only faults`` on the work tree reported the entry caught by
+       ``logic:idsel_selff2_1/typ/verilog/Q`` in 104 s of wall time, over the minute asked. The
+       check runs that item on a clean copy and on the patched one, and the whole ``signoff
+       run`` gave it 66 s.
+     - the faults check of ``signoff run`` (pending ``plan:time:faults``). The gate-level half
+       comes with the routed block (pending ``plan:fault:gatesim``).
+   * - F1
+     - The SEL flip-flop's D0 and D1 hold at a 3.0 ns clock slew exceeded the D flip-flop's D
+       hold by 48.8 ps at fast and 70.4 ps at fast_hot on the schematics, against the 41 ps
+       that the architecture, section 3.3, quotes from the probe without input inverters.
+     - minor
+     - No change. The hold is characterised, and a flip-flop driving the SEL flip-flop keeps
+       229.2 ps of clock-to-Q over it at the worst corner and clock slew, against 50 ps
+       (``idsel_dff_1`` driving it; 270.1 ps from ``idsel_selff2_1``), and the receiving Q of the
+       ``race`` pairs moved at most 0.0017 VDD.
+     - the ``shift_selff`` and ``shift_dff_selff`` rows and the ``race`` rows of ``signoff
+       run`` at every corner.
+   * - F2
+     - The SEL flip-flop's rising clock-to-Q was 7.2 % over the D flip-flop's on the
+       schematics, against the 7 % that the architecture quotes.
+     - minor
+     - No change. The clock inverters carry the steering gates, and the gain on both paths
+       stands.
+     - ``make probe-selff``, outside CI.
+   * - F3
+     - The mux's select path was 12 % slower after extraction than on the schematic, because
+       SB and SS carry 3.2 and 2.2 fF of wiring.
+     - minor
+     - SS's inverter is 0.40/1.00 µm, which took 8.5 ps off the worst S arc after extraction,
+       and SB joins its halves on a GatPoly jumper. The mux's worst arc at typ, 0.12 ns and
+       15 fF is S to X falling, 378 ps.
+     - the mux's tables in ``signoff run`` arcs.
+   * - F4
+     - ``idsel_selff2_1`` is 80 sites, 38.40 µm wide, more than the 36 µm between taps of the
+       tap policy (architecture, section 2.2), so no row of a routed block can hold it
+       between two taps. It is also 67 % larger than the mux and D flip-flop pair (193.5 µm²
+       against 116.1 µm²).
+     - serious
+     - Not fixed in this step. Only Metal1 and GatPoly wire the cell, and its 19 chains need
+       the gap's tracks one region at a time. The cell passes drc, abutment, lvs and the
+       coupling limit. A layout within 70 sites comes before the routed block of step 5.
+     - the ``routed`` check of step 5 (pending ``plan:layout:idsel_selff2_1`` and
+       ``idsel:routed``).
+   * - F5
+     - The characteriser took only a D flip-flop whose next state is one pin.
+     - serious
+     - A flip-flop's data paths come from its ``next_state``, each with its side state and
+       ``when``, and a select pin takes the worse of storing either level.
+     - ``tests/test_sequential.py`` and ``tests/test_search.py``.
+   * - F6
+     - OpenSTA prints a ``Condition:`` line for an arc with a ``when``, which the Verilog filler
+       could not read, so the mux's model could not be filled.
+     - minor
+     - The filler reads the line and takes the slower arc of each output edge.
+     - ``tests/test_verilog.py`` fills the mux from a Liberty of two S arcs.
+   * - F7
+     - ``signoff run`` arcs found the rise plus fall energy of the SEL flip-flop's D0 at typ,
+       slow, slow_cold and fast, of D1 at typ and slow_cold, and of S at slow_cold, above the
+       range of its fresh runs by more than 1.35. At typ D0 gives 298 fJ at a 0.02 ns slew,
+       against 35.1 to 180.9 fJ in the fresh runs. The D flip-flop's D passes the same check.
+     - serious
+     - Not found in this step. The characteriser takes a data pin's energy from the data windows
+       of the clock-to-Q transient, which follow a clock edge by the ramp and 1 ns. The SEL
+       flip-flop's quiet clock takes 340 to 364 fJ, three times the D flip-flop's, and a tail of
+       it in the data window would raise the pin's figure. The items stand in
+       ``signoff/pending``.
+     - ``signoff run`` arcs (pending ``idsel:arcs:idsel_selff2_1/*/energy/D0``, ``D1`` and
+       ``S``).
+   * - F8
+     - At fast the SEL flip-flop still failed a low clock pulse of 200.6 ps with S high, where
+       the table gives 191 ps. The characteriser takes the pulse widths on the first data path,
+       with S low.
+     - minor
+     - Not fixed in this step. The pulse widths are to be the longer over the paths of each
+       select level.
+     - ``signoff run`` arcs (pending ``idsel:arcs:idsel_selff2_1/*/pulse/*``).

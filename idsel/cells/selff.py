@@ -5,9 +5,9 @@
 import math
 from collections import defaultdict
 
-from idsel.devices import generate
+from idsel.cells.chains import LEFT, RIGHT, Chains, snap
 from idsel.kit import RULES
-from idsel.layout import CellLayout, LayoutError
+from idsel.layout import LayoutError
 from idsel.template import GRID, METAL2_PITCH
 
 # Diffusion chains from left to right. Each row reads pad, gate, pad and so
@@ -36,8 +36,6 @@ CHAINS = (
     ("slave_fb",    ("XSFN1", "XSFN2"), ("XSFP1", "XSFP2"), ("SL", "CKB", "SFN", "SLB", "VSS"),    ("SL", "CK", "SFP", "SLB", "VDD")),
     ("output",      ("XSN", "XQN"),     ("XSP", "XQP"),     ("SLB", "SL", "VSS", "SLB", "Q"),      ("SLB", "SL", "VDD", "SLB", "Q")),
 )
-
-LEFT, RIGHT = 0, 1
 
 # Regions of the cell and the track of each net in them. CK keeps to T2,
 # and CKB runs three or four tracks above it. In the steering region S
@@ -110,11 +108,6 @@ FLOATING = ("MFN", "MFP", "SFN", "SFP")
 PINS = {"CLK": "clock_bar", "D0": "input_0", "S": "select", "D1": "input_1"}
 
 
-
-def _snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
 def _region(chain):
     for region, chains in REGIONS.items():
         if chain in chains:
@@ -130,35 +123,24 @@ def _track(net, chain):
 
 
 def draw(cell, run_folder):
-    layout = CellLayout(cell.name, cell.sites)
-    template = layout.template
-    names = [name for chain in CHAINS for row in (chain[1], chain[2]) for name in row]
-    devices = {name: cell.device(name) for name in names}
-    gds = generate(list(devices.values()), run_folder)
-
-    contact  = RULES["Cnt.a"]
-    half     = contact / 2
-    endcap   = RULES["M1.c1"]
-    space    = RULES["M1.b"]
-    poly     = contact + 2 * RULES["Cnt.d"]
-    narrow   = RULES["Gat.a"]
-    landing  = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    chains = Chains(cell, [name for chain in CHAINS for row in (chain[1], chain[2]) for name in row], run_folder)
+    layout, template, devices, gds = chains.layout, chains.template, chains.devices, chains.gds
+    placed, track, neck = chains.placed, chains.track, chains.neck
+    contact, half, space, poly = chains.contact, chains.half, chains.space, chains.poly
+    narrow, landing, pitch = chains.narrow, chains.landing, chains.pitch
     pin_half = RULES["V1.a"] / 2 + RULES["V1.c"]
-    pitch    = template.gate_length + 2 * RULES["Cnt.f"] + contact
-    reach    = _snap(half + endcap)
-    spacing  = _snap(poly + RULES["Gat.b"])
+    reach    = snap(half + chains.endcap)
+    spacing  = snap(poly + RULES["Gat.b"])
 
     # Magic draws each source and drain pad 0.02 um inside its Activ, so a
     # jumper stands far enough from a chain for its contact to keep M1.b to
     # a foreign pad.
     inset = 0.02
-    side  = _snap(max(reach + space - inset, poly / 2 + RULES["Gat.d"]))
+    side  = snap(max(reach + space - inset, poly / 2 + RULES["Gat.d"]))
 
     # ------------------------------------------------------------------
     # Devices
     # ------------------------------------------------------------------
-
-    placed = {}
 
     def width_of(row):
         columns = sum(devices[name].fingers for name in row)
@@ -168,13 +150,13 @@ def draw(cell, run_folder):
         name, nmos, pmos = chain[:3]
         top = _region(name) == TOP_REGION
         for row, bottom in ((nmos, lambda d: template.nmos_bottom),
-                            (pmos, lambda d: _snap(template.pmos_top - d.finger_width) if top
+                            (pmos, lambda d: snap(template.pmos_top - d.finger_width) if top
                              else template.pmos_bottom)):
             x = left
             for device in row:
-                placed[device] = layout.place(gds[devices[device]], _snap(x), bottom(devices[device]))
+                placed[device] = layout.place(gds[devices[device]], snap(x), bottom(devices[device]))
                 x += devices[device].fingers * pitch
-        return _snap(left + max(width_of(nmos) if nmos else 0, width_of(pmos) if pmos else 0))
+        return snap(left + max(width_of(nmos) if nmos else 0, width_of(pmos) if pmos else 0))
 
     # A gap holds its jumpers at the GatPoly pitch, each far enough from
     # both chains for Cnt.e and for M1.b to a foreign pad.
@@ -182,22 +164,20 @@ def draw(cell, run_folder):
         count = len([entry for entry in JUMPERS.get(chain[0], ()) if entry[1] != "jog"])
         if not count:
             return RULES["Act.b"]
-        return _snap(2 * side + (count - 1) * spacing)
+        return snap(2 * side + (count - 1) * spacing)
 
     left = template.activ_keepout
     ends = {}
     for chain in CHAINS[:-1]:
         right = place_chain(chain, left)
         ends[chain[0]] = (left, right)
-        left = _snap(right + gap_after(chain))
+        left = snap(right + gap_after(chain))
 
     # Output chain as far right as its Q drain can stand centred on a
     # Metal2 track
     last = CHAINS[-1]
-    drain = RULES["Cnt.c"] + half
-    q_track = _snap(math.floor((layout.width - template.activ_keepout - drain) / METAL2_PITCH + 1e-6)
-                    * METAL2_PITCH)
-    start = _snap(q_track + drain - width_of(last[1]))
+    q_track = chains.output_track()
+    start = snap(q_track + RULES["Cnt.c"] + half - width_of(last[1]))
     if start < left - 1e-6:
         need = math.ceil((left - start) / METAL2_PITCH + cell.sites - 1e-6)
         raise LayoutError(f"{cell.name}: {cell.sites} sites are too narrow, the chains need {need}")
@@ -207,10 +187,10 @@ def draw(cell, run_folder):
     layout.rails()
 
     nmos_top = template.nmos_bottom + max(devices[n].finger_width for c in CHAINS for n in c[1])
-    track = {1: _snap(nmos_top + RULES["Cnt.e"] + half)}
-    step = _snap(space + half + pin_half)
+    track[1] = snap(nmos_top + RULES["Cnt.e"] + half)
+    step = snap(space + half + pin_half)
     for number in range(2, 8):
-        track[number] = _snap(track[number - 1] + step)
+        track[number] = snap(track[number - 1] + step)
     if track[5] + half + RULES["Cnt.e"] > template.pmos_bottom + 1e-6:
         raise LayoutError(f"{cell.name}: T5 at y = {track[5]} is too close to the PMOS row")
 
@@ -236,7 +216,7 @@ def draw(cell, run_folder):
         return placed[name].pads[finger + 1]
 
     def centre(box):
-        return _snap((box[0] + box[2]) / 2)
+        return snap((box[0] + box[2]) / 2)
 
     # ------------------------------------------------------------------
     # Track terminals
@@ -246,13 +226,10 @@ def draw(cell, run_folder):
     terminals = defaultdict(list)
 
     def terminal(net, number, x, region):
-        terminals[(net, number, region)].append(_snap(x))
+        terminals[(net, number, region)].append(snap(x))
 
     def poly_contact(x, y):
-        layout.poly_contact(_snap(x), _snap(y))
-
-    def neck(x, bottom, top):
-        layout.rect("GatPoly", _snap(x - narrow / 2), _snap(bottom), _snap(x + narrow / 2), _snap(top))
+        layout.poly_contact(snap(x), snap(y))
 
     # ------------------------------------------------------------------
     # Pads
@@ -276,13 +253,10 @@ def draw(cell, run_folder):
                 continue
             for index, net in enumerate(pads):
                 box = pad_box(chain, which, index)
-                if net == "VSS":
-                    layout.metal(net, box[0], 0, box[2], box[3])
-                elif net == "VDD":
-                    layout.metal(net, box[0], box[1], box[2], template.height)
+                if net in ("VSS", "VDD"):
+                    chains.rail_pad(net, box)
                 elif net in FLOATING:
-                    height = _snap(RULES["M1.d"] / (box[2] - box[0]) + GRID)
-                    layout.metal(net, box[0], box[1], box[2], max(box[3], box[1] + height))
+                    chains.stack_node(net, box)
                 else:
                     layout.metal(net, *box)
                 for device, pad in pad_names(fingers, index):
@@ -299,16 +273,8 @@ def draw(cell, run_folder):
 
         Each passes the other's track on a neck along its outer edge."""
         low, high = nmos_box[3] + RULES["Gat.d"], pmos_box[1] - RULES["Gat.d"]
-        offset, spread = _snap((RULES["Gat.b"] + poly) / 2), _snap((poly - narrow) / 2)
-        rising = _snap(x - offset)
-        layout.rect("GatPoly", rising - poly / 2, low, rising + poly / 2, low + poly)
-        neck(rising - spread, low, track[nmos_track])
-        poly_contact(rising, track[nmos_track])
+        rising, falling = chains.stubs(x, low, high, nmos_track, pmos_track)
         terminal(nmos_net, nmos_track, rising, region)
-        falling = _snap(x + offset)
-        layout.rect("GatPoly", falling - poly / 2, high - poly, falling + poly / 2, high)
-        neck(falling + spread, track[pmos_track], high)
-        poly_contact(falling, track[pmos_track])
         terminal(pmos_net, pmos_track, falling, region)
 
     necks = []
@@ -323,7 +289,7 @@ def draw(cell, run_folder):
             pmos_box = placed[pmos[0]].gates[pmos[1]] if pmos else None
             box = nmos_box or pmos_box
             key = nmos or pmos
-            x = _snap((box[0] + box[2]) / 2 + GATE_OFFSETS.get(key, 0.0))
+            x = snap((box[0] + box[2]) / 2 + GATE_OFFSETS.get(key, 0.0))
             nmos_net = nmos_gates[column] if nmos else None
             pmos_net = pmos_gates[column] if pmos else None
             region = _region(chain[0])
@@ -333,7 +299,7 @@ def draw(cell, run_folder):
             if key in NECKS:
                 edge = box[0] + narrow / 2 if NECKS[key] == LEFT else box[2] - narrow / 2
                 neck(edge, nmos_box[3], pmos_box[1])
-                necks.append(_snap(edge))
+                necks.append(snap(edge))
                 continue
 
             if nmos and pmos and nmos_net == pmos_net:
@@ -348,12 +314,12 @@ def draw(cell, run_folder):
 
             if nmos:
                 y = track[nmos_track]
-                layout.rect("GatPoly", box[0], nmos_box[3], box[2], _snap(y + poly / 2))
+                layout.rect("GatPoly", box[0], nmos_box[3], box[2], snap(y + poly / 2))
                 poly_contact(x, y)
                 terminal(nmos_net, nmos_track, x, region)
             if pmos:
                 y = track[pmos_track]
-                layout.rect("GatPoly", box[0], _snap(y - poly / 2), box[2], pmos_box[1])
+                layout.rect("GatPoly", box[0], snap(y - poly / 2), box[2], pmos_box[1])
                 poly_contact(x, y)
                 terminal(pmos_net, pmos_track, x, region)
 
@@ -375,12 +341,12 @@ def draw(cell, run_folder):
         for entry in JUMPERS.get(chain[0], ()):
             if entry[1] != "jog":
                 position += 1
-            x = _snap(left_end + side + max(position, 0) * spacing)
+            x = snap(left_end + side + max(position, 0) * spacing)
             net = entry[0]
             if entry[1] == "jog":
                 first, second = track[entry[2]], track[entry[3]]
-                layout.metal(net, _snap(x - half), _snap(min(first, second) - half),
-                             _snap(x + half), _snap(max(first, second) + half))
+                layout.metal(net, snap(x - half), snap(min(first, second) - half),
+                             snap(x + half), snap(max(first, second) + half))
                 terminal(net, entry[2], x, _region(chain[0]))
                 terminal(net, entry[3], x, _region(following[0]))
                 continue
@@ -396,10 +362,10 @@ def draw(cell, run_folder):
                 if not boxes:
                     continue
                 bottom, top = max(b[1] for b in boxes), min(b[3] for b in boxes)
-                y = _snap((bottom + top) / 2)
+                y = snap((bottom + top) / 2)
                 west = min([b[0] for b in boxes] + [x - reach])
                 east = max([b[2] for b in boxes] + [x + reach])
-                layout.metal(net, _snap(west), _snap(y - half), _snap(east), _snap(y + half))
+                layout.metal(net, snap(west), snap(y - half), snap(east), snap(y + half))
                 levels.append(y)
             numbers = (_track(net, following[0]),) if entry[1] is None else entry[1]
             regions = (_region(following[0]),) if len(numbers) < 2 else (_region(chain[0]), _region(following[0]))
@@ -412,7 +378,7 @@ def draw(cell, run_folder):
             levels.sort()
             for low, high in zip(levels, levels[1:]):
                 if high - low < poly + RULES["Gat.b"]:
-                    layout.rect("GatPoly", _snap(x - poly / 2), _snap(low), _snap(x + poly / 2), _snap(high))
+                    layout.rect("GatPoly", snap(x - poly / 2), snap(low), snap(x + poly / 2), snap(high))
             jumpers.setdefault(net, []).append(x)
 
     # ------------------------------------------------------------------
@@ -421,9 +387,9 @@ def draw(cell, run_folder):
 
     # The CK inverter's gate necks join CKB's first jumper on a bar
     pmos_bottom = min(placed[name].activ[1] for chain in CHAINS if _region(chain[0]) == "clock" for name in chain[2])
-    bar = _snap(min(track[NECK_BAR], pmos_bottom - RULES["Gat.c"] - RULES["Gat.b"] - narrow / 2))
-    layout.rect("GatPoly", _snap(min(necks) - narrow / 2), _snap(bar - narrow / 2),
-                _snap(jumpers["CKB"][0] + narrow / 2), _snap(bar + narrow / 2))
+    bar = snap(min(track[NECK_BAR], pmos_bottom - RULES["Gat.c"] - RULES["Gat.b"] - narrow / 2))
+    layout.rect("GatPoly", snap(min(necks) - narrow / 2), snap(bar - narrow / 2),
+                snap(jumpers["CKB"][0] + narrow / 2), snap(bar + narrow / 2))
 
     # CK's outer drain at the left edge, and the Q drains at the right, are
     # strips across the gap, the Q strip centred on a Metal2 track.
@@ -431,10 +397,9 @@ def draw(cell, run_folder):
     for net, nmos_box, pmos_box, numbers, region in strip_pads:
         west, east = nmos_box[0], nmos_box[2]
         if net == "Q":
-            if abs(centre(nmos_box) - q_track) > 1e-6:
-                raise LayoutError(f"{cell.name}: the Q drain is not centred on the Metal2 track at x = {q_track}")
-            west, east = _snap(q_track - landing), _snap(q_track + landing)
-        layout.metal(net, west, nmos_box[1], east, pmos_box[3])
+            west, east = chains.centred_strip(net, nmos_box, pmos_box, q_track)
+        else:
+            layout.metal(net, west, nmos_box[1], east, pmos_box[3])
         strips.append((west, east, net))
         for number in numbers:
             terminal(net, number, centre(nmos_box), region)
@@ -446,7 +411,7 @@ def draw(cell, run_folder):
     # A net's line on a track runs from its first terminal to its last, on
     # across regions that keep the net on that track, and ends where one
     # moves it. A line of one contact grows to M1.d.
-    shortest = _snap(RULES["M1.d"] / contact + GRID)
+    shortest = snap(RULES["M1.d"] / contact + GRID)
     lines = defaultdict(list)
     order = list(REGIONS)
 
@@ -472,7 +437,7 @@ def draw(cell, run_folder):
             if east - west < shortest:
                 middle = (west + east) / 2
                 west, east = middle - shortest / 2, middle + shortest / 2
-            lines[number].append([_snap(west), _snap(east), net])
+            lines[number].append([snap(west), snap(east), net])
 
     # Strips across the gap stand in every track's way
     blockers = defaultdict(list)
@@ -492,26 +457,19 @@ def draw(cell, run_folder):
         low = max([other[1] + space for other in others if other[1] <= line[0]] + [template.metal1_keepout])
         high = min([other[0] - space for other in others if other[0] >= line[1]]
                    + [layout.width - template.metal1_keepout])
-        best = None
-        k = math.ceil((low + landing) / METAL2_PITCH - 1e-6)
-        while (k + 1) * METAL2_PITCH + landing <= high + 1e-6:
-            west = _snap(min(k * METAL2_PITCH - landing, line[0]))
-            east = _snap(max((k + 1) * METAL2_PITCH + landing, line[1]))
-            if best is None or east - west < best[2] - best[1] - 1e-6:
-                best = (k, west, east)
-            k += 1
+        best = chains.landing_pair(low, high, line[0], line[1])
         if best is None:
             raise LayoutError(f"{cell.name}: pin {net} lands on fewer than two Metal2 tracks on T{number}")
         k, line[0], line[1] = best
         y = track[number]
-        layout.metal(net, _snap(k * METAL2_PITCH - landing), _snap(y - pin_half),
-                     _snap((k + 1) * METAL2_PITCH + landing), _snap(y + pin_half))
-        layout.label(net, _snap(k * METAL2_PITCH), y)
+        layout.metal(net, snap(k * METAL2_PITCH - landing), snap(y - pin_half),
+                     snap((k + 1) * METAL2_PITCH + landing), snap(y + pin_half))
+        layout.label(net, snap(k * METAL2_PITCH), y)
 
     # Second Q landing on T5, one Metal2 track left of the strip
-    lines[5].append([_snap(q_track - METAL2_PITCH - landing), _snap(q_track), "Q"])
-    layout.metal("Q", _snap(q_track - METAL2_PITCH - landing), _snap(track[5] - pin_half),
-                 _snap(q_track), _snap(track[5] + pin_half))
+    lines[5].append([snap(q_track - METAL2_PITCH - landing), snap(q_track), "Q"])
+    layout.metal("Q", snap(q_track - METAL2_PITCH - landing), snap(track[5] - pin_half),
+                 snap(q_track), snap(track[5] + pin_half))
     layout.label("Q", q_track, track[5])
 
     for number, found in lines.items():
@@ -522,6 +480,6 @@ def draw(cell, run_folder):
                     raise LayoutError(f"{cell.name}: {first[2]} and {second[2]} meet on T{number} "
                                       f"near x = {max(first[0], second[0]):.3f}")
         for west, east, net in found:
-            layout.metal(net, west, _snap(track[number] - half), east, _snap(track[number] + half))
+            layout.metal(net, west, snap(track[number] - half), east, snap(track[number] + half))
 
     return layout.finish(cell.ports)

@@ -215,12 +215,10 @@ def snapshot(folder, cells=CELLS):
 
 
 def widths(cell, cells=CELLS):
-    """Each device of a schematic as name, width and length in µm, in its netlist order."""
+    """Each transistor of a netlist as name, width and length in µm, in its netlist order."""
     found = subcircuit(netlist(cell, cells), cell)
-    rows = []
-    for instance in found.instances:
-        rows.append((instance.name, instance.parameters.get("w", "?"), instance.parameters.get("l", "?")))
-    return rows
+    return [(instance.name, instance.parameters.get("w", "?"), instance.parameters.get("l", "?"))
+            for instance in found.instances if instance.model.startswith("sg13_")]
 
 
 def fixture_deck(title, design, corner, fixture, cells=CELLS, replace=None):
