@@ -712,10 +712,11 @@ from a 0.1 ns ramp and Q loading four ``idsel_inv_1`` inputs (the architecture, 
        against 35.1 to 180.9 fJ in the fresh runs. The D flip-flop's D passes the same check.
      - serious
      - Not found in this step. The characteriser takes a data pin's energy from the data windows
-       of the clock-to-Q transient, which follow a clock edge by the ramp and 1 ns. The SEL
-       flip-flop's quiet clock takes 340 to 364 fJ, three times the D flip-flop's, and a tail of
-       it in the data window would raise the pin's figure. The items stand in
-       ``signoff/pending``.
+       of the clock-to-Q transient, which follow a clock edge by the ramp and 1 ns. A run of that
+       transient with 5 ns in place of 1 ns after each quiet edge drew the same energy from VDD
+       on D0's edges at typ, 0.02 ns and 1 fF, 163.3 fJ falling with either, and 135.3 and
+       134.7 fJ rising, so no tail of the clock edge lies in the data window. The state or the measure of the fresh
+       runs is still to be compared. The items stand in ``signoff/pending``.
      - ``signoff run`` arcs (pending ``idsel:arcs:idsel_selff2_1/*/energy/D0``, ``D1`` and
        ``S``).
    * - F8
