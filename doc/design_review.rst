@@ -720,9 +720,9 @@ from a 0.1 ns ramp and Q loading four ``idsel_inv_1`` inputs (the architecture, 
      - ``signoff run`` arcs (pending ``idsel:arcs:idsel_selff2_1/*/energy/D0``, ``D1`` and
        ``S``).
    * - F8
-     - At fast the SEL flip-flop still failed a low clock pulse of 200.6 ps with S high, where
-       the table gives 191 ps. The characteriser takes the pulse widths on the first data path,
-       with S low.
+     - With S high the SEL flip-flop needs a longer low clock pulse than the table's
+       ``min_pulse_width`` at typ, fast and slow_cold. The characteriser takes the pulse widths
+       on the first data path, with S low.
      - minor
      - Not fixed in this step. The pulse widths are to be the longer over the paths of each
        select level.
