@@ -35,7 +35,7 @@ corner_name    = $(word 1,$(subst :, ,$(1)))
 corner_liberty = $(word 2,$(subst :, ,$(1)))
 LIBERTY       := $(foreach pair,$(CORNERS),$(call corner_liberty,$(pair)))
 TYPICAL       := $(foreach pair,$(filter typ:%,$(CORNERS)),$(call corner_liberty,$(pair)))
-STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py shift.py race.py \
+STUDIES       := $(addprefix idsel/characterise/,estimate.py threshold.py timestep.py shift.py race.py edges.py \
                  selprobe.py)
 CHARACTERISER := $(filter-out $(STUDIES),$(wildcard idsel/characterise/*.py)) signoff/idsel.limits.toml $(MANIFEST)
 WORKERS       := $(shell nproc)

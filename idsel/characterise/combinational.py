@@ -162,10 +162,14 @@ def measured_point(results, index):
             for quantity in QUANTITIES for window in (1, 2)}
 
 
-def run_grids(context, jobs, run, extra_groups=()):
-    """Every grid point of each (arc, side) job, settled, and the results of the extra groups."""
+def run_grids(context, jobs, run, extra_groups=(), loads_per_slew=None):
+    """Every grid point of each (arc, side) job, settled, and the results of the extra groups.
+
+    With loads_per_slew, each slew runs only that many of the smallest loads.
+    """
     rows = {job: {} for job in jobs}
-    pending = {(job, index): points(context.cell, index) for job in jobs for index in range(len(SLEWS))}
+    pending = {(job, index): points(context.cell, index)[:loads_per_slew] for job in jobs
+               for index in range(len(SLEWS))}
     extra = {}
     offset = {}
     vdd = context.corner.vdd

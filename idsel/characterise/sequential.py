@@ -297,8 +297,13 @@ def windows(slew, extra, count):
     return found
 
 
-def clock_deck(context, flop, nodes, states, slew, points):
-    """Both output edges of each load from one transient; the first load also runs the quiet edges."""
+def window_count(position, quiet=True):
+    """The windows of the load at position in its transient: all for the first, if quiet, else the short ones."""
+    return len(SEQUENCE) if position == 0 and quiet else SHORT
+
+
+def clock_deck(context, flop, nodes, states, slew, points, quiet=True):
+    """Both output edges of each load from one transient; with quiet, the first load also runs the quiet edges."""
     corner, vdd = context.corner, context.corner.vdd
     middle = DELAY_THRESHOLD * vdd
     low, high = 0.2 * vdd, 0.8 * vdd
@@ -311,7 +316,7 @@ def clock_deck(context, flop, nodes, states, slew, points):
     clock, data = f"v({flop.clock})", f"v({flop.output})"
     commands = []
     for index, (load, extra) in enumerate(points):
-        spans = windows(slew, extra, len(SEQUENCE) if index == 0 else SHORT)
+        spans = windows(slew, extra, window_count(index, quiet))
         edges = {"clock": [], "data": []}
         for (begin, _), (pin, level, _) in zip(spans, SEQUENCE):
             edges[pin].append((begin, length, level if pin == "clock" else flop.level(level)))
@@ -341,9 +346,8 @@ def point_names(count):
     return names
 
 
-def clock_names(points):
-    return [f"p{index}_{name}" for index in range(points)
-            for name in point_names(len(SEQUENCE) if index == 0 else SHORT)]
+def clock_names(points, quiet=True):
+    return [f"p{index}_{name}" for index in range(points) for name in point_names(window_count(index, quiet))]
 
 
 def leakage_deck(context, flop, nodes, states):
@@ -429,8 +433,11 @@ def clock_grid(context, flop, nodes, states, run):
     return clock_grids(context, [(flop, nodes, states, whole(flop.cell))], run)[flop]
 
 
-def clock_grids(context, paths_run, run):
-    """The clock-to-output transient of each (path, nodes, states, loads by slew index), each settled."""
+def clock_grids(context, paths_run, run, quiet=True):
+    """The clock-to-output transient of each (path, nodes, states, loads by slew index), each settled.
+
+    Without quiet, no load runs the edges that move no output.
+    """
     vdd = context.corner.vdd
     rows = {flop: {} for flop, *_ in paths_run}
     prepared = {flop: (nodes, states) for flop, nodes, states, _ in paths_run}
@@ -440,8 +447,8 @@ def clock_grids(context, paths_run, run):
     for attempt in range(RETRIES + 1):
         tag = f"_retry{attempt}" if attempt else ""
         groups = {(flop, index): Group(f"clock_{flop.key}_slew{index}{tag}",
-                                       clock_deck(context, flop, *prepared[flop], SLEWS[index], chosen),
-                                       tuple(clock_names(len(chosen))))
+                                       clock_deck(context, flop, *prepared[flop], SLEWS[index], chosen, quiet),
+                                       tuple(clock_names(len(chosen), quiet)))
                   for (flop, index), chosen in pending.items()}
         results = run(list(groups.values()))
         again = {}
@@ -449,7 +456,7 @@ def clock_grids(context, paths_run, run):
             for position, (load, extra) in enumerate(pending[(flop, index)]):
                 measured = {name[len(f"p{position}_"):]: value for name, value in results[group.key].items()
                             if name.startswith(f"p{position}_")}
-                spans = windows(SLEWS[index], extra, len(SEQUENCE) if position == 0 else SHORT)
+                spans = windows(SLEWS[index], extra, window_count(position, quiet))
                 now = {number: measured[f"settled_{number}"] - vdd * SEQUENCE[number][2]
                        for number in range(len(spans))}
                 late = [number for number in now if abs(now[number]) > SETTLED * vdd]
