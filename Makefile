@@ -154,7 +154,7 @@ race: build/extracted/idsel_dff_1.spice build/extracted/idsel_selff2_1.spice | t
 probe-selff: cells/idsel_selff2_1.spice cells/idsel_mux2_1.spice cells/idsel_dff_1.spice cells/idsel_inv_1.spice | tools
 	$(PYTHON) -m idsel.characterise.selprobe | tee build/probe-selff.txt
 
-# inverter tables at 10 ps and 1 ps maximum step
+# inverter tables at the characteriser's own steps and at 1 ps
 study-timestep: build/extracted/idsel_inv_1.spice | tools
 	$(PYTHON) -m idsel.characterise.timestep idsel_inv_1 | tee build/timestep.txt
 

@@ -83,29 +83,76 @@ line, are measured in section 3.3.
 3.2 Maximum Time Step
 ---------------------
 
-The characteriser runs ngspice with a maximum time step of 10 ps. The run
-``python -m idsel.characterise.timestep idsel_inv_1 --workers 4`` (``make study-timestep``,
-outside CI) characterised the inverter over the whole grid at every corner with a maximum step
-of 10 ps and of 1 ps. The greatest differences between the two are given in the following table.
+The characteriser runs every point at a maximum time step of 10 ps, and runs it again at a tenth
+of its shorter output edge where that edge lasts less than 100 ps (IDSEL Characterisation,
+section 3). The run ``python -m idsel.characterise.timestep idsel_inv_1 --workers 4``
+(``make study-timestep``, outside CI) characterised the inverter over the whole grid at every
+corner with these steps and with a maximum step of 1 ps at every point. The same command with
+``idsel_dff_1`` and with ``idsel_mux2_1``, each with ``--corners fast``, did so for the flip-flop
+and the multiplexer at fast. The greatest differences between the two are given in the following
+table. Other runs shared the machine, so the CPU seconds stand high.
 
-+------------+------------+------------+---------+---------+-------------------------------+
-| Corner     | Delay, ps  | Transition | CPU s,  | CPU s,  | Greatest delay difference at  |
-|            |            | ps         | 10 ps   | 1 ps    |                               |
-+============+============+============+=========+=========+===============================+
-| typ        | 0.320      | 1.207      | 4.1     | 30.2    | rise, 0.02 ns, 0.25 pF        |
-+------------+------------+------------+---------+---------+-------------------------------+
-| slow       | 0.310      | 1.028      | 4.3     | 30.2    | rise, 0.02 ns, 0.25 pF        |
-+------------+------------+------------+---------+---------+-------------------------------+
-| slow_cold  | 0.340      | 1.462      | 4.9     | 26.9    | rise, 0.02 ns, 0.25 pF        |
-+------------+------------+------------+---------+---------+-------------------------------+
-| fast       | 0.295      | 2.106      | 4.0     | 26.0    | rise, 0.02 ns, 0.25 pF        |
-+------------+------------+------------+---------+---------+-------------------------------+
-| fast_hot   | 0.290      | 1.583      | 4.4     | 31.0    | rise, 0.02 ns, 0.25 pF        |
-+------------+------------+------------+---------+---------+-------------------------------+
++----------------+------------+------------+---------+---------+---------------------------------+
+| Cell, corner   | Delay, ps  | Transition | CPU s,  | CPU s,  | Greatest transition difference  |
+|                |            | ps         | own     | 1 ps    | at                              |
++================+============+============+=========+=========+=================================+
+| inverter, typ  | 0.320      | 0.657      | 5.8     | 31.7    | rise, 0.7 ns, 0.001 pF          |
++----------------+------------+------------+---------+---------+---------------------------------+
+| inverter, slow | 0.310      | 0.585      | 5.9     | 31.8    | rise, 0.3 ns, 0.0025 pF         |
++----------------+------------+------------+---------+---------+---------------------------------+
+| inverter,      | 0.340      | 0.563      | 5.3     | 30.7    | rise, 0.7 ns, 0.001 pF          |
+| slow_cold      |            |            |         |         |                                 |
++----------------+------------+------------+---------+---------+---------------------------------+
+| inverter, fast | 0.294      | 0.799      | 5.6     | 33.0    | rise, 0.7 ns, 0.001 pF          |
++----------------+------------+------------+---------+---------+---------------------------------+
+| inverter,      | 0.290      | 0.543      | 5.6     | 33.1    | fall, 0.7 ns, 0.001 pF          |
+| fast_hot       |            |            |         |         |                                 |
++----------------+------------+------------+---------+---------+---------------------------------+
+| flip-flop,     | 0.413      | 0.348      | 245.6   | 1,156.7 | rise, 3.0 ns, 0.015 pF          |
+| fast           |            |            |         |         |                                 |
++----------------+------------+------------+---------+---------+---------------------------------+
+| multiplexer,   | 0.331      | 0.635      | 191.0   | 1,166.9 | A1 rise, 3.0 ns, 0.006 pF       |
+| fast           |            |            |         |         |                                 |
++----------------+------------+------------+---------+---------+---------------------------------+
 
-The delay stays within 0.34 ps of the 1 ps run at every corner, inside the 0.5 ps that the step
-must keep, so the step stays at 10 ps. The transitions move by up to 2.1 ps, at the largest load
-where the transition is over 700 ps, so the difference is under 0.3 % there.
+The delays stay within 0.42 ps of the 1 ps run and the transitions within 0.80 ps. The inverter's
+greatest transition difference lies at 1 fF and an input slew of 0.7 ns, where its edge lasts
+98 ps and runs at 9.8 ps, and is 0.8 % of that edge. A maximum step of 1 ps everywhere costs four
+to six times the CPU of these steps.
+
+The points that run finer are given in the following table, from the step tables that the
+characteriser writes into ``build/characterise/CORNER/CELL.json``, in the run
+``make -j2 lib verilog WORKERS=4`` that wrote the committed Liberty. A flip-flop counts the
+points of its clock-to-Q tables.
+
++------------+-----------+-----------+---------------+----------------+
+| Corner     | Inverter, | Flip-flop | Multiplexer,  | SEL flip-flop, |
+|            | of 49     | of 49     | of 196        | of 49          |
++============+===========+===========+===============+================+
+| typ        | 11        | 21        | 82            | 21             |
++------------+-----------+-----------+---------------+----------------+
+| slow       | 11        | 21        | 52            | 21             |
++------------+-----------+-----------+---------------+----------------+
+| slow_cold  | 11        | 21        | 82            | 21             |
++------------+-----------+-----------+---------------+----------------+
+| fast       | 16        | 28        | 108           | 28             |
++------------+-----------+-----------+---------------+----------------+
+| fast_hot   | 11        | 21        | 78            | 21             |
++------------+-----------+-----------+---------------+----------------+
+
+The flip-flops' edges at the smallest three loads, and at fast at 0.015 pF too, run finer. The
+shortest edge of a point run finer lasted 8.98 of its steps, the inverter's rising output at fast,
+0.02 ns and 1 fF, and the finest step was 1.53 ps. At fast the edges at the constraint load last
+79 to 80 ps, so the setup, hold and pulse-width searches of both flip-flops run at 7.9 to 8.0 ps
+there, and at 10 ps at the other corners.
+
+The ``edges`` rows of ``signoff run`` judge the smallest-load transitions at fast against a step
+of 1 ps (IDSEL Characterisation, section 6). In the run ``signoff run signoff/idsel.toml`` on the
+work tree after that characterisation, their figures were 0.164 of the allowance of 5 % or 2 ps
+for the inverter (0.80 ps), 0.060 for the flip-flop (0.12 ps), 0.143 for the multiplexer
+(0.48 ps) and 0.061 for the SEL flip-flop (0.12 ps). ``signoff sim`` of the same benches at the
+other four corners, outside CI, gave at most 0.143, the multiplexer at fast_hot (0.53 ps), and no
+error over 0.67 ps.
 
 3.3 Cost of the Flip-Flop
 -------------------------

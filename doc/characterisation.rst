@@ -48,7 +48,8 @@ are given in the following table.
 +--------------------------+---------------------------------------------------+
 | ``max_capacitance``      | the largest load of the cell's drive              |
 +--------------------------+---------------------------------------------------+
-| maximum time step        | 10 ps                                             |
+| maximum time step        | 10 ps, or a tenth of the point's shorter output   |
+|                          | edge where that edge lasts under 100 ps           |
 +--------------------------+---------------------------------------------------+
 
 The files are named by the locked specification. Each carries the corner's operating
@@ -84,6 +85,13 @@ end. A point whose output has not settled is run again with that extra time doub
 times, and a point that never settles stops the run. A point whose distance from its rail shrank
 by less than 10 % over a retry stands at a static offset, as a leak would hold it, and stops the
 run at that retry.
+
+Every point first runs at a maximum time step of 10 ps. Where the shorter of its two output
+edges, 20 % to 80 %, lasts less than ten such steps, the point runs again at a maximum step of a
+tenth of that edge, and every figure of the point comes from the second run. The 20 % and 80 %
+crossings of an edge only a few steps long fall between time points too far apart, and the edge
+comes out long. A point runs finer only once. A point that has not settled and has a short edge
+runs again once with both changes.
 
 The figures of each transient are given in the following table.
 
@@ -160,9 +168,13 @@ of window 6 at the same slew, so that a tool adding both counts each edge once. 
 hang on the input slew alone. Leakage comes from one operating point of eight copies of the cell,
 one per state, each held in its state by ``.nodeset`` on every internal node.
 
+Each point of the clock-to-Q grid takes its maximum step as a point of a combinational cell
+does, from the shorter of its two output edges.
+
 Setup and hold are found on a 3 × 3 grid of data and clock slews of 0.02, 0.3 and 3.0 ns, at a
 load of 0.015 pF times the drive. The criterion is the plan's: clock-to-Q has grown by 10 % over
-its value with a long setup, which is the clock-to-Q table's entry at that slew and load. A run
+its value with a long setup, which is the clock-to-Q table's entry at that slew and load. Every
+run of a search takes the maximum step of that entry, whose output edge it judges. A run
 is judged by the output's voltage at 1.1 times that clock-to-Q past the clock edge, and it passes
 where the output has crossed the middle toward its new level. The transient ends at 1.3 times
 that clock-to-Q past the clock edge. The four tables and their start states are given in the
@@ -272,13 +284,37 @@ replaces them and leaves every other line as it was.
 6. Checks of the Method
 =======================
 
+The ``edges`` bench of ``signoff run`` (``python -m idsel.characterise.edges bench``) checks the
+maximum step of every cell with logic. It runs the characteriser's own decks at a maximum step
+of 1 ps on the netlist that ``signoff`` gives it, at the smallest load and every input or clock
+slew, in the side state or data path that the characteriser takes, and reads the committed
+Liberty through OpenSTA. Its figure is the greatest error over the allowance of 5 % or 2 ps, and
+its rows allow at most 1 at fast, where the library's output edges are shortest. The stored
+states of a flip-flop come from a preparation run at 10 ps, since they are settled levels.
+
 The checks of the method are given in the following table, with the test or run of each.
 
 +------------------------------------------+-----------------------------------------------+
 | Check                                    | Test or run                                   |
 +==========================================+===============================================+
-| tables at 10 ps and 1 ps maximum step    | ``make study-timestep``, the IDSEL Run        |
-| agree within 0.5 ps of delay             | Budget, section 3.2                           |
+| tables at the characteriser's steps and  | ``make study-timestep``, the IDSEL Run        |
+| at a 1 ps maximum step agree within      | Budget, section 3.2                           |
+| 0.5 ps of delay and 1 ps of transition   |                                               |
++------------------------------------------+-----------------------------------------------+
+| every arc's transitions at the smallest  | ``signoff run`` rows ``edges_inv_1``,         |
+| load, at every slew, within 5 % or 2 ps  | ``edges_dff_1``, ``edges_mux2_1`` and         |
+| of the same decks at a 1 ps maximum step | ``edges_selff2_1``, at fast                   |
++------------------------------------------+-----------------------------------------------+
+| a point whose output edge lasts under    | ``tests/test_step.py``                        |
+| ten steps runs again once at a tenth of  |                                               |
+| it, either edge setting the step, and    |                                               |
+| each setup, hold and pulse-width search  |                                               |
+| runs at the step of its clock-to-Q point |                                               |
++------------------------------------------+-----------------------------------------------+
+| the ``edges`` bench against a Liberty    | ``tests/test_edges.py``                       |
+| written at a fixed 10 ps step, which     |                                               |
+| fails, and its inverter edges against a  |                                               |
+| deck of the test's own                   |                                               |
 +------------------------------------------+-----------------------------------------------+
 | a delay within a factor of 1.5 of a hand | ``tests/test_crosscheck.py``                  |
 | estimate from the output capacitance and |                                               |

@@ -574,7 +574,7 @@ input found in the commands (B1 to B9). Each covering test runs in ``make check`
 =====================
 
 The following table gives the runs that the Design Review of the Architecture asks of step 4
-(S4, U1 to U3, R2, R6 and R7) and the findings of step 4 itself (F1 to F8). The schematic runs
+(S4, U1 to U3, R2, R6 and R7) and the findings of step 4 itself (F1 to F9). The schematic runs
 are those of ``make probe-selff`` (``python -m idsel.characterise.selprobe``), which ran before
 the layout of ``idsel_selff2_1`` existed, outside CI. Its figures are at tt, 3.30 V and 27 °C
 unless the row names another corner, with every input of the study driven by ``idsel_inv_1``
@@ -727,3 +727,8 @@ from a 0.1 ns ramp and Q loading four ``idsel_inv_1`` inputs (the architecture, 
      - Not fixed in this step. The pulse widths are to be the longer over the paths of each
        select level.
      - ``signoff run`` arcs (pending ``idsel:arcs:idsel_selff2_1/*/pulse/*``).
+   * - F9
+     - At a 10 ps step, transitions at 1 fF stood 2.0 to 2.3 ps long at fast.
+     - serious
+     - A point whose output edge lasts under ten steps runs again at a tenth of it.
+     - the ``edges`` rows at fast, ``tests/test_step.py``.

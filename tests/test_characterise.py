@@ -4,6 +4,7 @@
 
 import fcntl
 import filecmp
+import json
 import os
 from pathlib import Path
 
@@ -306,7 +307,7 @@ def test_an_unsettled_point_is_run_again_with_more_time(marked):
     rows, _ = combinational.run_grids(context, [(arc, ())], run)
     assert run.calls == 2
     assert len(rows[(arc, ())]) == 49
-    assert rows[(arc, ())][(0, loads(1)[-1])]["window"] == pytest.approx(decks.Point(SLEWS[0], 0, 2 * heaviest).window)
+    assert rows[(arc, ())][(0, loads(1)[-1])]["window"] == pytest.approx(decks.Point(SLEWS[0], 0, 2 * heaviest, 10e-12).window)
 
 
 def test_an_output_that_never_settles_fails(marked):
@@ -348,7 +349,10 @@ def test_two_and_eight_workers_write_the_same_liberty(tmp_path):
         results = tmp_path / f"results{workers}"
         cost = characterise_cell("idsel_inv_1", "fast_hot", workers, extracted=FIXTURES, results=results,
                                  runs=tmp_path / f"runs{workers}", specification=SPECIFICATION, manifest=manifest)
-        assert cost["transients"] == 49 and cost["workers"] == workers
+        arc, = json.loads((results / "fast_hot" / "idsel_inv_1.json").read_text())["arcs"]
+        finer = sum(step < 10.0 for row in arc["rise_step_ps"] for step in row)
+        assert 0 < finer < 49
+        assert cost["transients"] == 49 + finer and cost["workers"] == workers
         written.append(write_liberty("fast_hot", results, tmp_path / f"lib{workers}", SPECIFICATION, manifest))
     assert filecmp.cmp(written[0], written[1], shallow=False)
 

@@ -180,6 +180,11 @@ def test_a_liberty_written_at_ten_ps_fails(fine):
     assert found["error_ps"] > 2.0
 
 
+def test_the_committed_fast_liberty_passes(tmp_path):
+    committed = REPOSITORY / "lib" / FAST.liberty.name
+    assert worst(edges.measure(INVERTER, FAST, NETLIST, tmp_path, committed))["share"] <= 1.0
+
+
 def test_every_arc_edge_and_slew_is_compared(fine):
     assert len(fine) == 2 * len(SLEWS)
     assert {row["arc"][3] for row in fine} == {"rise", "fall"}

@@ -133,7 +133,7 @@ def truth(kind, data_slew, clock_slew):
 
 def fake_margins(kind, runs):
     """A margin run that reads the data and clock times from the points, as the cell would see them."""
-    def margin(session, context, flop, clock_points, data_points, at, end, rising):
+    def margin(session, context, flop, clock_points, data_points, at, end, rising, step=None):
         clock_time = (clock_points[-2][0] + clock_points[-1][0]) / 2
         data_time = (data_points[-2][0] + data_points[-1][0]) / 2
         clock_slew = round((clock_points[-1][0] - clock_points[-2][0]) * 0.6e9, 6)

@@ -207,7 +207,7 @@ def test_a_clock_output_at_a_static_offset_fails_at_once(ratio, rounds, fault):
 
 def test_a_missing_clock_edge_in_the_output_fails(prepared, tmp_path):
     nodes, states = prepared
-    deck = sequential.clock_deck(context(), FLOP, nodes, states, 0.05, [(0.006, 0.6e-9)])
+    deck = sequential.clock_deck(context(), FLOP, nodes, states, 0.05, [(0.006, 0.6e-9, 10e-12)])
     lines = deck.splitlines()
     clock = next(index for index, line in enumerate(lines) if line.startswith("alter @VCLK[pwl]"))
     lines[clock] = "alter @VCLK[pwl] = [ 0 0 1 0 ]"

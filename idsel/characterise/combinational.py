@@ -24,6 +24,12 @@ RETRIES           = 4
 # once instead of waiting out the remaining retries.
 STATIC_SHRINK = 0.1
 
+# A point runs at the characteriser's maximum step, and again at a tenth of
+# its shorter 20 % to 80 % output edge where that step is coarser. The
+# crossings of an edge only a few steps long fall between time points too
+# far apart, and the edge comes out long.
+EDGE_STEPS = 10
+
 # Side states are compared at the middle of the grid.
 PROBE = (len(SLEWS) // 2, len(LOADS) // 2)
 
@@ -110,8 +116,18 @@ def extra_time(load):
     return SETTLE_BASE + SETTLE_CONSTANTS * SETTLE_RESISTANCE * load * 1e-12
 
 
-def points(cell, slew_index):
-    return [decks.Point(SLEWS[slew_index], load, extra_time(load)) for load in loads(cell.drive)]
+def points(cell, slew_index, step):
+    return [decks.Point(SLEWS[slew_index], load, extra_time(load), step) for load in loads(cell.drive)]
+
+
+def edge_step(edge, step):
+    """The maximum step that resolves an output edge of this length: a tenth of it, never above step."""
+    return min(step, edge / EDGE_STEPS)
+
+
+def point_step(context, step, edges):
+    """The step that a point run at step takes next: a tenth of its shorter edge once, from the characteriser's own."""
+    return edge_step(min(edges), step) if step == context.step else step
 
 
 def side_key(side):
@@ -146,7 +162,7 @@ def arc_group(context, arc, side, slew_index, chosen_points, tag=""):
     key = f"{arc.output}_{arc.pin}_{side_key(side)}_slew{slew_index}{tag}"
     deck = decks.arc_deck(f"{cell.name} {arc.pin} to {arc.output} at {corner.name}, {key}",
                           context.netlist, corner, cell, arc.pin, arc.output, dict(side), arc.sense,
-                          chosen_points, context.step)
+                          chosen_points)
     return Group(key, deck, tuple(decks.arc_names(len(chosen_points))))
 
 
@@ -165,10 +181,12 @@ def measured_point(results, index):
 def run_grids(context, jobs, run, extra_groups=(), loads_per_slew=None):
     """Every grid point of each (arc, side) job, settled, and the results of the extra groups.
 
-    With loads_per_slew, each slew runs only that many of the smallest loads.
+    A point whose output edge is shorter than EDGE_STEPS maximum steps runs
+    again at a tenth of it. With loads_per_slew, each slew runs only that
+    many of the smallest loads.
     """
     rows = {job: {} for job in jobs}
-    pending = {(job, index): points(context.cell, index)[:loads_per_slew] for job in jobs
+    pending = {(job, index): points(context.cell, index, context.step)[:loads_per_slew] for job in jobs
                for index in range(len(SLEWS))}
     extra = {}
     offset = {}
@@ -187,6 +205,7 @@ def run_grids(context, jobs, run, extra_groups=(), loads_per_slew=None):
             for position, point in enumerate(pending[key]):
                 measured = measured_point(results[group.key], position)
                 late = unsettled(measured, arc, vdd)
+                step = point_step(context, point.step, (measured["slew_1"], measured["slew_2"]))
                 if late:
                     now = {window: measured[f"settled_{window}"] - rails[window] for window in late}
                     refuse_static(offset.get((key, point.load), {}), now, late,
@@ -194,9 +213,12 @@ def run_grids(context, jobs, run, extra_groups=(), loads_per_slew=None):
                                   lambda _: f"for {arc.pin} to {arc.output} at slew {SLEWS[index]} ns, "
                                             f"load {point.load} pF")
                     offset[(key, point.load)] = now
-                    again.setdefault(key, []).append(replace(point, extra=2 * point.extra))
+                    again.setdefault(key, []).append(replace(point, extra=2 * point.extra, step=step))
+                elif step < point.step:
+                    again.setdefault(key, []).append(replace(point, step=step))
                 else:
-                    rows[(arc, side)][(index, point.load)] = {**measured, "window": point.window}
+                    rows[(arc, side)][(index, point.load)] = {**measured, "window": point.window,
+                                                              "step": point.step}
         if not again:
             return rows, extra
         pending = again
@@ -215,7 +237,7 @@ def choose_sides(context, arc_list, run):
     chosen = {arc: {"rise": arc.sides[0], "fall": arc.sides[0]} for arc in arc_list if len(arc.sides) == 1}
     slew_index, load_index = PROBE
     load = loads(context.cell.drive)[load_index]
-    probe = decks.Point(SLEWS[slew_index], load, extra_time(load))
+    probe = decks.Point(SLEWS[slew_index], load, extra_time(load), context.step)
     probes = {(arc, side): arc_group(context, arc, side, slew_index, [probe], "_probe")
               for arc in arc_list if arc not in chosen for side in arc.sides}
     if not probes:
@@ -287,6 +309,7 @@ def characterise(context, run):
             entry[f"{edge}_transition"] = table(rows[(arc, side)], lambda m, _, w=window: m[f"slew_{w}"] * 1e9,
                                                 cell)
             entry[f"{edge}_power"] = table(rows[(arc, side)], energy, cell)
+            entry[f"{edge}_step_ps"] = table(rows[(arc, side)], lambda m, _: m["step"] * 1e12, cell)
         figures["arcs"].append(entry)
 
     # pin capacitance, charge over swing at every grid point

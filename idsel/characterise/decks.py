@@ -20,6 +20,7 @@ class Point:
     slew:  float
     load:  float
     extra: float
+    step:  float
 
     @property
     def ramp(self):
@@ -73,8 +74,8 @@ def _crossing(kind, level, edge):
     return f"{kind} v({level[0]}) val={level[1]:.6g} {edge}=1"
 
 
-def arc_deck(title, netlist, corner, cell, pin, output, side, sense, points, step):
-    """One circuit for the arc, altered point by point; both output edges come from each transient."""
+def arc_deck(title, netlist, corner, cell, pin, output, side, sense, points):
+    """One circuit for the arc, altered point by point; both output edges come from each point's transient."""
     vdd = corner.vdd
     middle = DELAY_THRESHOLD * vdd
     lines = [header(title, netlist, corner), instance(cell)]
@@ -89,7 +90,7 @@ def arc_deck(title, netlist, corner, cell, pin, output, side, sense, points, ste
     commands = []
     for index, point in enumerate(points):
         t1, t2, t3 = point.times
-        r = point.ramp
+        r, step = point.ramp, point.step
         # Run one step past the last window, because a find at the very
         # end of a transient fails.
         commands += [

@@ -168,9 +168,13 @@ def sequential_slews(context, prepared_context, runner):
         chosen = {edge: combinational.slowest({flop: probes[flop][(probe_index, probe_load)][f"delay_{edge}"]
                                                for flop in every}) for edge in ("rise", "fall")}
     picked = list(dict.fromkeys(chosen.values()))
+
+    # The smallest load runs the quiet windows too, as in the characteriser,
+    # so that an output still moving at the end of its window is run again
+    # and not cut off by the end of the transient.
     rows = sequential.clock_grids(context, [(flop, *prepared[flop], {index: [first_load] for index in
                                                                       range(len(SLEWS))}) for flop in picked],
-                                  runner, quiet=False)
+                                  runner)
     return {(main.clock, main.output, "non_unate", edge): [rows[chosen[edge]][(index, first_load)][f"slew_{edge}"]
                                                           * 1e12 for index in range(len(SLEWS))]
             for edge in ("rise", "fall")}

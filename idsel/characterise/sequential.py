@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from idsel.characterise import decks, ngspice, search
 from idsel.characterise.combinational import (RETRIES, SETTLED, CharacteriseError, Group, extra_time,
-                                              inputs, refuse_static, slowest)
+                                              inputs, point_step, refuse_static, slowest)
 from idsel.characterise.function import Function, FunctionError, condition, sensitising
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEWS, SPECIFY_LOAD, loads, ramp
 from idsel.netlist import NetlistError, subcircuit
@@ -303,7 +303,10 @@ def window_count(position, quiet=True):
 
 
 def clock_deck(context, flop, nodes, states, slew, points, quiet=True):
-    """Both output edges of each load from one transient; with quiet, the first load also runs the quiet edges."""
+    """Both output edges of each (load, extra time, step) from one transient.
+
+    With quiet, the first load also runs the edges that move no output.
+    """
     corner, vdd = context.corner, context.corner.vdd
     middle = DELAY_THRESHOLD * vdd
     low, high = 0.2 * vdd, 0.8 * vdd
@@ -315,7 +318,7 @@ def clock_deck(context, flop, nodes, states, slew, points, quiet=True):
     length = ramp(slew) * 1e-9
     clock, data = f"v({flop.clock})", f"v({flop.output})"
     commands = []
-    for index, (load, extra) in enumerate(points):
+    for index, (load, extra, step) in enumerate(points):
         spans = windows(slew, extra, window_count(index, quiet))
         edges = {"clock": [], "data": []}
         for (begin, _), (pin, level, _) in zip(spans, SEQUENCE):
@@ -324,7 +327,7 @@ def clock_deck(context, flop, nodes, states, slew, points, quiet=True):
         commands += [f"alter @V{flop.clock}[pwl] = {_pwl((start[0], edges['clock']), vdd)}",
                      f"alter @V{flop.data}[pwl] = {_pwl((flop.level(start[1]), edges['data']), vdd)}",
                      f"alter Cload {load * 1e-12:.6e}",
-                     f"tran {context.step:.3e} {end + context.step:.6e} 0 {context.step:.3e}",
+                     f"tran {step:.3e} {end + step:.6e} 0 {step:.3e}",
                      f"meas tran delay_rise trig {clock} val={middle:.6g} rise=1 targ {data} val={middle:.6g} rise=1",
                      f"meas tran delay_fall trig {clock} val={middle:.6g} rise=2 targ {data} val={middle:.6g} fall=1",
                      f"meas tran slew_rise trig {data} val={low:.6g} rise=1 targ {data} val={high:.6g} rise=1",
@@ -404,9 +407,12 @@ def _pulse(level, first, width, length, vdd):
     return [(0.0, vdd * level), (first - length / 2, vdd * level), *middle, (first + width + length / 2, vdd * level)]
 
 
-def margin_run(session, context, flop, clock_points, data_points, at, end, rising):
-    """How far the output has passed the middle toward its new level at time at; negative if short of it."""
-    vdd, step = context.corner.vdd, context.step
+def margin_run(session, context, flop, clock_points, data_points, at, end, rising, step=None):
+    """How far the output has passed the middle toward its new level at time at; negative if short of it.
+
+    The run takes the given maximum step, else the characteriser's own.
+    """
+    vdd, step = context.corner.vdd, step or context.step
     measured = session.command([
         f"alter @V{flop.clock}[pwl] = {_shape(clock_points)}",
         f"alter @V{flop.data}[pwl] = {_shape(data_points)}",
@@ -436,13 +442,15 @@ def clock_grid(context, flop, nodes, states, run):
 def clock_grids(context, paths_run, run, quiet=True):
     """The clock-to-output transient of each (path, nodes, states, loads by slew index), each settled.
 
-    Without quiet, no load runs the edges that move no output.
+    A point whose output edge is shorter than EDGE_STEPS maximum steps runs
+    again at a tenth of it. Without quiet, no load runs the edges that move
+    no output.
     """
     vdd = context.corner.vdd
     rows = {flop: {} for flop, *_ in paths_run}
     prepared = {flop: (nodes, states) for flop, nodes, states, _ in paths_run}
     offset = {}
-    pending = {(flop, index): [(load, extra_time(load)) for load in chosen_loads]
+    pending = {(flop, index): [(load, extra_time(load), context.step) for load in chosen_loads]
                for flop, _, _, by_slew in paths_run for index, chosen_loads in by_slew.items() if chosen_loads}
     for attempt in range(RETRIES + 1):
         tag = f"_retry{attempt}" if attempt else ""
@@ -453,27 +461,30 @@ def clock_grids(context, paths_run, run, quiet=True):
         results = run(list(groups.values()))
         again = {}
         for (flop, index), group in groups.items():
-            for position, (load, extra) in enumerate(pending[(flop, index)]):
+            for position, (load, extra, step) in enumerate(pending[(flop, index)]):
                 measured = {name[len(f"p{position}_"):]: value for name, value in results[group.key].items()
                             if name.startswith(f"p{position}_")}
                 spans = windows(SLEWS[index], extra, window_count(position, quiet))
                 now = {number: measured[f"settled_{number}"] - vdd * SEQUENCE[number][2]
                        for number in range(len(spans))}
                 late = [number for number in now if abs(now[number]) > SETTLED * vdd]
+                finer = point_step(context, step, (measured["slew_rise"], measured["slew_fall"]))
                 if late:
                     refuse_static(offset.get((flop, index, load), {}), now, late,
                                   f"{flop.cell.name} at {context.corner.name}: {flop.output}",
                                   lambda number: f"in window {number + 1} at slew {SLEWS[index]} ns, load {load} pF")
                     offset[(flop, index, load)] = now
-                    again.setdefault((flop, index), []).append((load, 2 * extra))
+                    again.setdefault((flop, index), []).append((load, 2 * extra, finer))
+                elif finer < step:
+                    again.setdefault((flop, index), []).append((load, extra, finer))
                 else:
-                    rows[flop][(index, load)] = {**measured, **{f"window_{number}": span
-                                                                for number, (_, span) in enumerate(spans)}}
+                    rows[flop][(index, load)] = {**measured, "step": step,
+                                                 **{f"window_{number}": span for number, (_, span) in enumerate(spans)}}
         if not again:
             return rows
         pending = again
     failed = "; ".join(f"{flop.key} path at slew {SLEWS[index]} ns, load {load} pF"
-                       for (flop, index), chosen in pending.items() for load, _ in chosen)
+                       for (flop, index), chosen in pending.items() for load, *_ in chosen)
     raise CharacteriseError(f"{context.cell.name} at {context.corner.name}: the output never settles for {failed}")
 
 
@@ -490,10 +501,15 @@ def references(flop, rows):
     return found
 
 
+def reference_steps(flop, rows):
+    """The maximum step of each constraint clock slew: that of its clock-to-output point, whose edge it judges."""
+    return {slew: rows[(SLEWS.index(slew), flop.constraint_load)]["step"] for slew in CONSTRAINT_SLEWS}
+
+
 def reference(context, flop, nodes, states, slew, folder):
     """Clock-to-output at one clock slew and the constraint load, from a run of its own."""
     load = flop.constraint_load
-    deck = clock_deck(context, flop, nodes, states, slew, [(load, extra_time(load))])
+    deck = clock_deck(context, flop, nodes, states, slew, [(load, extra_time(load), context.step)])
     measured = ngspice.run(deck, folder, clock_names(1))
     return {"rise": measured["p0_delay_rise"], "fall": measured["p0_delay_fall"]}
 
@@ -511,14 +527,15 @@ def constraint_point(context, flop, kind, table, data_slew, clock_slew, referenc
     return clock_points, data_points, clock_time + CRITERION * reference, clock_time + WINDOW * reference
 
 
-def constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference):
+def constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference, step=None):
     """The margin of a setup or hold time x at one pair of slews, run on session."""
     table = TABLES[(kind, edge)]
 
     def measure(x):
         clock_points, data_points, at, end = constraint_point(
             context, flop, kind, table, data_slew, clock_slew, reference, x)
-        return margin_run(session, context, flop, clock_points, data_points, at, end, table["output"] == "rise")
+        return margin_run(session, context, flop, clock_points, data_points, at, end, table["output"] == "rise",
+                          step)
     return measure
 
 
@@ -527,12 +544,13 @@ def coarse_span(data_slew, clock_slew, reference):
     return (ramp(clock_slew) + ramp(data_slew)) * 1e-9 + 3 * reference
 
 
-def constraint_work(context, flop, kind, edge, refs, lead=None):
+def constraint_work(context, flop, kind, edge, refs, lead=None, steps=None):
     """The work of one constraint table: every search of its grid on one session.
 
     A table with a lead, the same table of a like path already searched,
     starts each search from the lead's answer there, moved by the
-    difference of the two at the first grid point.
+    difference of the two at the first grid point. With steps, each clock
+    slew runs at its own maximum step.
     """
     table = TABLES[(kind, edge)]
     sign = -1 if kind == "setup" else 1
@@ -542,7 +560,8 @@ def constraint_work(context, flop, kind, edge, refs, lead=None):
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
             reference = refs[clock_slew][table["output"]]
             for i, data_slew in enumerate(CONSTRAINT_SLEWS):
-                measure = constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference)
+                measure = constraint_measure(session, context, flop, kind, edge, data_slew, clock_slew, reference,
+                                             steps[clock_slew] if steps else None)
                 span = coarse_span(data_slew, clock_slew, reference)
                 try:
                     if lead is not None:
@@ -583,7 +602,7 @@ def pulse_point(context, level, clock_slew, reference, width):
     return clock_points, edge + CRITERION * reference, edge + WINDOW * reference
 
 
-def pulse_work(context, flop, level, stored, refs):
+def pulse_work(context, flop, level, stored, refs, steps=None):
     start = PULSES[(level, stored)]["start"]
     output = "rise" if stored else "fall"
 
@@ -595,7 +614,8 @@ def pulse_work(context, flop, level, stored, refs):
 
             def measure(width, clock_slew=clock_slew, reference=reference):
                 clock_points, at, end = pulse_point(context, level, clock_slew, reference, width)
-                return margin_run(session, context, flop, clock_points, data_points, at, end, bool(stored))
+                return margin_run(session, context, flop, clock_points, data_points, at, end, bool(stored),
+                                  steps[clock_slew] if steps else None)
 
             longest = ramp(clock_slew) * 1e-9 + 3 * reference
             try:
@@ -779,6 +799,8 @@ def characterise(context, runner):
         "fall_transition": grid(falling, lambda m, _: m["slew_fall"] * 1e9),
         "rise_power": grid(rising, lambda m, load: energy(m, RISING_OUTPUT, load) - quiet_rise[id(m)]),
         "fall_power": grid(falling, lambda m, _: energy(m, FALLING_OUTPUT) - quiet_fall[id(m)]),
+        "rise_step_ps": grid(rising, lambda m, _: m["step"] * 1e12),
+        "fall_step_ps": grid(falling, lambda m, _: m["step"] * 1e12),
     })
 
     # Each data pin's power and capacitance come from its first path, the
@@ -813,6 +835,7 @@ def characterise(context, runner):
     # Setup and hold of every path, pulse width of the first. A path that
     # follows a like one searches after it, from its answers.
     refs = {flop: references(flop, grids[flop]) for flop in every}
+    steps = {flop: reference_steps(flop, grids[flop]) for flop in every}
     leads = leaders(every)
 
     # A path that stores its pin's complement follows the table of its
@@ -827,14 +850,15 @@ def characterise(context, runner):
     def table_jobs(chosen, answers):
         return [Job(f"{flop.key}_{kind}_{edge}",
                     search_deck(context, flop, *prepared[flop], TABLES[(kind, edge)]["start"], f"{kind} {edge}"),
-                    constraint_work(context, flop, kind, edge, refs[flop], lead(flop, kind, edge, answers)))
+                    constraint_work(context, flop, kind, edge, refs[flop], lead(flop, kind, edge, answers),
+                                    steps[flop]))
                 for flop in chosen for kind, edge in TABLES]
 
     jobs = table_jobs([flop for flop in every if flop not in leads], {})
     jobs += [Job(f"pulse_{level}_{stored}",
                  search_deck(context, main, *prepared[main], PULSES[(level, stored)]["start"],
                              f"{level} pulse storing {stored}"),
-                 pulse_work(context, main, level, stored, refs[main])) for level, stored in PULSES]
+                 pulse_work(context, main, level, stored, refs[main], steps[main])) for level, stored in PULSES]
     before = _phase(runner)
     answers = runner.sessions(jobs)
     following = [flop for flop in every if flop in leads]
@@ -845,6 +869,8 @@ def characterise(context, runner):
     figures["pulse"] = pulse_widths(answers)
     figures["references"] = {flop.key: {str(slew): {edge: value * 1e9 for edge, value in refs[flop][slew].items()}
                                         for slew in CONSTRAINT_SLEWS} for flop in every}
+    figures["reference_steps_ps"] = {flop.key: {str(slew): step * 1e12 for slew, step in steps[flop].items()}
+                                     for flop in every}
     figures["paths"] = [{"pin": flop.data, "sides": dict(flop.sides), "inverted": flop.invert, "when": flop.when}
                         for flop in every]
     figures["searches"] = {key: answer["runs"] for key, answer in answers.items()}

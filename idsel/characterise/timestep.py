@@ -68,9 +68,11 @@ def main(argv=None):
         return 1
     names = arguments.corners or list(corners.load())
     rows = study(arguments.cell, names, arguments.coarse_ps, arguments.fine_ps, arguments.workers)
-    print(f"{'corner':<10} {'delay ps':>9} {'slew ps':>9} {'CPU s':>7} {'CPU s':>7}  greatest delay difference at")
+    print(f"{arguments.cell}, {arguments.coarse_ps:g} ps against {arguments.fine_ps:g} ps maximum step")
+    print(f"{'corner':<10} {'delay ps':>9} {'slew ps':>9} {'CPU s':>7} {'CPU s':>7}  greatest differences at")
     for name, delay, slew, coarse, fine in rows:
-        print(f"{name:<10} {delay[0]:9.3f} {slew[0]:9.3f} {coarse:7.1f} {fine:7.1f}  {delay[1]}")
+        print(f"{name:<10} {delay[0]:9.3f} {slew[0]:9.3f} {coarse:7.1f} {fine:7.1f}  delay: {delay[1]}")
+        print(f"{'':<57}slew: {slew[1]}")
     return 0
 
 

@@ -68,6 +68,6 @@ The make targets are given in the following table. `make check` is the test comm
 | `make shift` | prints clock-to-Q less hold of `idsel_dff_1` driving `idsel_dff_1`, and of `idsel_selff2_1` and `idsel_dff_1` driving each data path of `idsel_selff2_1`, at every corner and clock slew, with the least of each against the limit of its row, outside CI |
 | `make race` | runs the `race` deck on the project's extraction at every corner and prints the move of each receiving flip-flop's Q against the limit of the race rows, outside CI |
 | `make probe-selff` | simulates the schematics of `idsel_selff2_1` and of `idsel_mux2_1` driving `idsel_dff_1` for the design review's finding S4, outside CI |
-| `make study-timestep` | characterises the inverter at 10 ps and 1 ps maximum step and prints the greatest differences, outside CI |
+| `make study-timestep` | characterises the inverter with the characteriser's own maximum step and with 1 ps, and prints the greatest differences of delay and transition, outside CI |
 | `make probe-cold` | simulates the extracted inverter at ss and 3.00 V, hot against cold, outside CI |
 | `make clean` | removes what the build wrote, but keeps `build/venv` |
