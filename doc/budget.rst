@@ -5,41 +5,47 @@ IDSEL Run Budget
 1. Method
 =========
 
-CI must end within 60 minutes on a machine of two cores. The times below were measured on the
-project's machine held to two cores with ``taskset -c 0,1``. Wall time is the elapsed time of a
-step, and CPU time is the user and system time of the step and all its children, as
-``python -m idsel.timed`` records them in ``build/times.txt``. The runs that gave them are named
-with each table. Figures from step 1 are kept where no later run measured the same line.
+CI must end within 60 minutes. The architecture, section 9, plans for a machine of two cores,
+and the times below were measured on the project's machine of eight cores held to two cores
+with ``taskset -c 0,1``, or to six. Wall time is the elapsed time of a step, and CPU time is the
+user and system time of the step and all its children, as ``python -m idsel.timed`` records them
+in ``build/times.txt``. The runs that gave them are named with each table. Figures from earlier
+steps are kept where no later run measured the same line.
 
 2. Measured Steps
 =================
 
-The steps of ``make check`` are given in the following table, from the run
-``taskset -c 0,1 make check`` after ``make clean`` at the end of step 3, with five cells
-(``idsel_inv_1``, ``idsel_tap_1``, ``idsel_fill_1``, ``idsel_fill_2`` and ``idsel_dff_1``) and
-five corners. The whole run took 515 s of wall time. The step-2 run of four cells took 114.8 s.
+The steps of ``make check`` are given in the following table, from two runs of ``.ci/run`` on
+clean clones of the commit that ties the maximum step to the output edge, each with an empty
+``HOME``. They ran side by side, one held to two cores with ``taskset -c 0,1`` and one to the
+other six with ``taskset -c 2-7``, with seven cells (``idsel_inv_1``, ``idsel_tap_1``,
+``idsel_fill_1``, ``idsel_fill_2``, ``idsel_dff_1``, ``idsel_mux2_1`` and ``idsel_selff2_1``)
+and five corners. Both ended in SIGNOFF OPEN with only the items of ``signoff/pending`` open, and
+both wrote Liberty files byte for byte those committed.
 
-+------------------------------------------+--------+--------+
-| Step                                     | Wall s | CPU s  |
-+==========================================+========+========+
-| unit tests, 376 of them                  | 62.1   | 70.8   |
-+------------------------------------------+--------+--------+
-| devices, assembly and LEF, five cells    | 3.7    | 3.7    |
-+------------------------------------------+--------+--------+
-| ``signoff extract``, five cells          | 7.4    | 7.8    |
-+------------------------------------------+--------+--------+
-| characterisation of the inverter and the | 318.0  | 570.9  |
-| flip-flop at five corners, Liberty and   |        |        |
-| Verilog models                           |        |        |
-+------------------------------------------+--------+--------+
-| ``signoff run signoff/idsel.toml``       | 123.9  | 242.3  |
-+------------------------------------------+--------+--------+
-| sum of the steps                         | 515.1  | 895.5  |
-+------------------------------------------+--------+--------+
++------------------------------------------+----------+----------+----------+----------+
+| Step                                     | 2 cores, | 2 cores, | 6 cores, | 6 cores, |
+|                                          | wall s   | CPU s    | wall s   | CPU s    |
++==========================================+==========+==========+==========+==========+
+| unit tests, 656 of them                  | 175.8    | 235.6    | 178.8    | 242.8    |
++------------------------------------------+----------+----------+----------+----------+
+| devices, assembly and LEF, seven cells   | 9.4      | 9.4      | 9.6      | 9.6      |
++------------------------------------------+----------+----------+----------+----------+
+| ``signoff extract``, seven cells         | 17.5     | 18.0     | 17.3     | 21.5     |
++------------------------------------------+----------+----------+----------+----------+
+| characterisation of four cells at five   | 4,960.9  | 9,781.9  | 1,823.5  | 9,884.5  |
+| corners, Liberty and Verilog models      |          |          |          |          |
++------------------------------------------+----------+----------+----------+----------+
+| ``signoff run signoff/idsel.toml``       | 2,094.0  | 4,121.8  | 848.1    | 4,285.4  |
++------------------------------------------+----------+----------+----------+----------+
+| sum of the steps                         | 7,257.6  | 14,166.7 | 2,877.3  | 14,443.8 |
++------------------------------------------+----------+----------+----------+----------+
 
-The unit tests grew by 19 s with the flip-flop's tests, which run ngspice on its schematic and on
-its extracted netlist in ``tests/fixtures/``. The Liberty files of this run are byte for byte
-those that an earlier run with seven workers wrote and ``make views`` committed.
+The whole ``.ci/run`` took 7,294.7 s, 121.6 minutes, on two cores and 2,928.8 s, 48.8 minutes, on
+six, with the installation of the Python tools. The two runs shared the machine's memory and
+caches for the first 47 minutes of the two-core run, so its figures stand high by an amount that
+was not measured. Even a third less, CI on two cores is well over the 60 minutes of the plan,
+and the row ``plan:time:ci`` of ``signoff/pending`` holds it.
 
 3. Characterisation
 ===================
@@ -117,8 +123,8 @@ table. Other runs shared the machine, so the CPU seconds stand high.
 
 The delays stay within 0.42 ps of the 1 ps run and the transitions within 0.80 ps. The inverter's
 greatest transition difference lies at 1 fF and an input slew of 0.7 ns, where its edge lasts
-98 ps and runs at 9.8 ps, and is 0.8 % of that edge. A maximum step of 1 ps everywhere costs four
-to six times the CPU of these steps.
+98 ps and runs at 9.8 ps, and is 0.8 % of that edge. A maximum step of 1 ps everywhere costs 4.7
+to 6.1 times the CPU of these steps.
 
 The points that run finer are given in the following table, from the step tables that the
 characteriser writes into ``build/characterise/CORNER/CELL.json``, in the run
@@ -147,10 +153,9 @@ shortest edge of a point run finer lasted 8.98 of its steps, the inverter's risi
 there, and at 10 ps at the other corners.
 
 The ``edges`` rows of ``signoff run`` judge the smallest-load transitions at fast against a step
-of 1 ps (IDSEL Characterisation, section 6). In the run ``signoff run signoff/idsel.toml`` on the
-work tree after that characterisation, their figures were 0.164 of the allowance of 5 % or 2 ps
-for the inverter (0.80 ps), 0.060 for the flip-flop (0.12 ps), 0.143 for the multiplexer
-(0.48 ps) and 0.061 for the SEL flip-flop (0.12 ps). ``signoff sim`` of the same benches at the
+of 1 ps (IDSEL Characterisation, section 6). In both runs of section 2 their figures were 0.164
+of the allowance of 5 % or 2 ps for the inverter (0.80 ps), 0.060 for the flip-flop (0.12 ps),
+0.143 for the multiplexer (0.48 ps) and 0.061 for the SEL flip-flop (0.12 ps). ``signoff sim`` of the same benches at the
 other four corners, outside CI, gave at most 0.143, the multiplexer at fast_hot (0.53 ps), and no
 error over 0.67 ps.
 
@@ -158,8 +163,11 @@ error over 0.67 ps.
 -------------------------
 
 The cost of characterising ``idsel_dff_1`` at each corner is given in the following table, from
-the cost files ``build/characterise/CORNER/idsel_dff_1.cost.json`` of the run of section 2, on a
-pool of two workers. The clock-to-Q phase runs one process per input slew. The constraint phase
+the cost files ``build/characterise/CORNER/idsel_dff_1.cost.json`` of the run
+``taskset -c 0,1 make check`` after ``make clean`` at the end of step 3, with five cells, on a
+pool of two workers, and before the maximum step followed the output edge. The two-core run of
+section 2 took 1,116 CPU s for the same cell, with 372 clock-to-Q transients and 2,435
+constraint runs. The clock-to-Q phase runs one process per input slew. The constraint phase
 runs eight ngspice sessions in pipe mode, four setup and hold tables and four pulse-width
 searches (two clock levels, each storing either value), each loading its circuit once. The
 preparation run and the leakage operating point took 1.9 s of CPU at every corner and are left
@@ -250,42 +258,40 @@ second simulation, in which the second flip-flop's clock is delayed. It starts t
 the shift that the bench found, and the test holds it within 10 ps.
 
 3.5 Cost of the Multiplexer and the SEL Flip-Flop
-------------------------------------------------
+-------------------------------------------------
 
 The cost of characterising ``idsel_mux2_1`` and ``idsel_selff2_1`` at each corner is given in the
-following table, from the cost files ``build/characterise/CORNER/CELL.cost.json`` of the run
-``make -j2 lib verilog WORKERS=4`` in the work tree with step 4. Other simulations and solvers
-shared the machine's eight logical CPUs during that run, and ``idsel_dff_1`` took 158.8 CPU s at
-typ in it against 109.0 CPU s when it ran alone on the same day, so the figures stand about 1.45
-times above an unshared run. The table gives them as measured.
+following table, from the cost files ``build/characterise/CORNER/CELL.cost.json`` of the
+two-core run of section 2, in which two characterisations of two workers each shared the two
+cores.
 
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
 | Corner     | Mux        | Mux   | SEL         | SEL clock  | SEL         | SEL   | SEL    |
 |            | transients | CPU s | transients  | CPU s      | constraint  | CPU s | wall s |
 |            |            |       |             |            | CPU s       |       |        |
 +============+============+=======+=============+============+=============+=======+========+
-| typ        | 300        | 123.7 | 1,489       | 306.2      | 720.2       | 1,056 | 555    |
+| typ        | 420        | 174.2 | 1,541       | 692.4      | 743.0       | 1,468 | 1,487  |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
-| slow       | 372        | 152.7 | 1,596       | 696.3      | 768.1       | 1,494 | 650    |
+| slow       | 404        | 185.1 | 1,629       | 941.3      | 803.0       | 1,772 | 1,793  |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
-| slow_cold  | 305        | 131.5 | 1,542       | 424.0      | 619.0       | 1,075 | 352    |
+| slow_cold  | 420        | 165.8 | 1,610       | 919.7      | 595.9       | 1,540 | 1,566  |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
-| fast       | 298        | 112.9 | 1,495       | 252.9      | 628.8       | 907   | 396    |
+| fast       | 458        | 198.2 | 1,570       | 666.6      | 746.4       | 1,441 | 1,469  |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
-| fast_hot   | 302        | 124.8 | 1,519       | 439.3      | 674.9       | 1,143 | 412    |
+| fast_hot   | 412        | 158.7 | 1,586       | 803.3      | 672.5       | 1,504 | 1,066  |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
-| five       | 1,577      | 645.6 | 7,641       | 2,118.7    | 3,411.0     | 5,674 | 2,365  |
+| five       | 2,114      | 882.0 | 7,936       | 4,023.3    | 3,560.8     | 7,725 | 7,381  |
 | corners    |            |       |             |            |             |       |        |
 +------------+------------+-------+-------------+------------+-------------+-------+--------+
 
-The mux took 10.8 CPU minutes and the SEL flip-flop 94.6 CPU minutes over the five corners as
-measured, about 7.4 and 65 CPU minutes at the unshared rate. The SEL flip-flop costs about six
-times the D flip-flop, since it searches 16 setup and hold tables at each corner against four,
-runs the clock-to-Q grid on a second path whose falling and rising output were the slower, and
-simulates 41 transistors and the wiring of a cell of 80 sites. Its preparation and leakage runs
-took about 30 CPU s a corner. The characterisation of the four cells with logic took 7,215 CPU s
-as measured, about 4,980 CPU s at the unshared rate, or 41.5 minutes of wall time on two cores
-with the cores shared evenly.
+The mux took 14.7 CPU minutes and the SEL flip-flop 128.7 CPU minutes over the five corners. The
+SEL flip-flop costs about seven times the D flip-flop, which took 1,116 CPU s, since it searches
+16 setup and hold tables at each corner against four, runs the clock-to-Q grid on one or two
+further paths whose rising or falling output was the slower, and simulates 41 transistors and
+the wiring of a cell of 80 sites. Its clock-to-Q phase is half its cost, because the points of
+the smallest loads run again at a step of a few picoseconds (section 3.2). Its preparation and
+leakage runs took about 30 CPU s a corner. The characterisation of the four cells with logic took
+9,749 CPU s, 162 CPU minutes.
 
 3.6 Planted Fault
 -----------------
@@ -301,8 +307,8 @@ check took 66 s beside the other checks.
 4. Checks of ``signoff run``
 ============================
 
-The checks of ``signoff run`` in the run of section 2 are given in the following table with the
-seconds that its report gives for each. The checks run side by side on two cores, so their times
+The checks of ``signoff run`` in the two-core run of step 3 (section 3.3), with five cells, are
+given in the following table with the seconds that its report gives for each. The checks run side by side on two cores, so their times
 do not add up to the run's wall time, and each is longer than it would be alone.
 
 +-------------+--------+-----------------------------------------------+
@@ -342,73 +348,48 @@ The whole run took 123.9 s of wall time and 242.3 s of CPU, against 39.9 s and 7
 four cells of step 2, so the flip-flop added 2.8 CPU minutes, most of it in arcs and in the
 ``shift`` bench. routed did not run, since the block does not exist yet.
 
-With the seven cells of step 4, ``signoff run signoff/idsel.toml`` in the work tree on the
-machine's eight logical CPUs, shared with other runs, took about 15.5 minutes of wall time. Its
-report gives 858 s for spec (``rails``, ``vm``, ``race`` and the two ``shift`` benches), 777 s
-for arcs, 308 s for logic, 170 s for abutment, 66 s for faults and 42 s for drc, each measured
-while the others ran beside it.
+With the seven cells, ``signoff run signoff/idsel.toml`` took 34.9 minutes of wall time and
+4,122 CPU s in the two-core run of section 2, and 14.1 minutes and 4,285 CPU s in the six-core
+run. The two-core report gives 1,986 s for arcs, 1,684 s for spec (``rails``, ``vm``, ``race``,
+the two ``shift`` benches and the four ``edges`` benches), 832 s for logic, 105 s for faults,
+54 s for abutment and 38 s for drc, each measured while the others ran beside it. The ``edges``
+benches took about 600 CPU s at fast in ``signoff sim`` of each in the work tree, 410 s of it for
+``idsel_selff2_1``, whose four data paths are prepared and probed before its two chosen paths
+run every clock slew at a 1 ps step.
 
 5. Budget
 =========
 
 The budget for one CI run is given in the following table. The estimate columns are those of
-the architecture, section 9. The measured columns scale the runs of section 2 to the 15 cells
-of the library and stay empty where no step has measured the line yet.
-
-The characterisation line is scaled corner by corner, each corner at its own measured cost. The
-library's flip-flops (``idsel_dff_1``, ``idsel_dff_2`` and ``idsel_selff2_1``) give 216 setup
-and hold searches a corner, 24 tables of nine, and 36 pulse-width searches. Each takes that
-corner's mean runs of section 3.3, first and later searches apart, at that corner's seconds a
-constraint run. The clock-to-Q work is three times the flip-flop's, and 500 combinational
-transients run at the inverter's cost of the same run. The result is given in the following
-table, in CPU seconds.
-
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-| Corner     | Setup and    | Pulse-width  | Constraint  | Clock-to-Q | Combinational | All   |
-|            | hold runs    | runs         | CPU s       | CPU s      | CPU s         | CPU s |
-+============+==============+==============+=============+============+===============+=======+
-| typ        | 1,848        | 543          | 333         | 106        | 31            | 477   |
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-| slow       | 1,788        | 549          | 379         | 183        | 30            | 598   |
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-| slow_cold  | 1,896        | 543          | 320         | 115        | 29            | 470   |
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-| fast       | 1,932        | 552          | 299         | 106        | 28            | 439   |
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-| fast_hot   | 1,830        | 516          | 302         | 111        | 29            | 447   |
-+------------+--------------+--------------+-------------+------------+---------------+-------+
-
-The preparation and leakage runs add 6 s a corner and are in the last column. The five corners
-need 2,431 CPU s, 40.5 CPU minutes, and 20.3 minutes of wall time on two cores if the groups
-share the cores evenly, as they did in the run of section 2 (550 CPU s in 306 s). The SEL
-flip-flop has more nodes than the D flip-flop and is costed here at the D flip-flop's figures,
-so this line is measured again with step 4.
+the architecture, section 9. The measured columns give the two-core run of section 2, with seven
+of the library's 15 cells, and stay empty where no step has measured the line yet.
 
 +--------------------------------------------+----------+----------+----------+----------+
 | Step                                       | Estimate | Estimate | Measured | Measured |
 |                                            | CPU min  | wall min | CPU min  | wall min |
 +============================================+==========+==========+==========+==========+
-| install, unit tests                        | 1        | 1        | 1.2      | 1.0      |
+| install, unit tests                        | 1        | 1        | 3.9      | 3.5      |
 +--------------------------------------------+----------+----------+----------+----------+
-| devices, assembly, LEF for 15 cells        | 0.5      | 0.5      | 0.2      | 0.2      |
+| devices, assembly, LEF                     | 0.5      | 0.5      | 0.2      | 0.2      |
 +--------------------------------------------+----------+----------+----------+----------+
-| ``signoff extract`` for 15 cells           | 0.3      | 0.2      | 0.4      | 0.4      |
+| ``signoff extract``                        | 0.3      | 0.2      | 0.3      | 0.3      |
 +--------------------------------------------+----------+----------+----------+----------+
-| characterisation, 5 corners                | 55       | 28       | 40.5     | 20.3     |
+| characterisation, 5 corners                | 55       | 28       | 163.0    | 82.7     |
 +--------------------------------------------+----------+----------+----------+----------+
 | block, SEL variant through ORFS            | 6        | 4        |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
 | gate-level bench                           | 1        | 1        |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
-| ``signoff run``, whole, with its benches   | 30       | 18       |          |          |
+| ``signoff run``, whole, with its benches   | 30       | 18       | 68.7     | 34.9     |
 | and faults, 5 corners                      |          |          |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
-| total, measured lines with the estimates   | 94       | 53       | 79.3     | 44.9     |
+| total, measured lines with the estimates   | 94       | 53       | 243.1    | 126.6    |
 | of the others                              |          |          |          |          |
 +--------------------------------------------+----------+----------+----------+----------+
 
-The first four lines are measured and scaled. With the estimates of the block, the gate-level
-bench and ``signoff run``, CI needs about 45 minutes on two cores, inside the 60-minute limit
-with 15 minutes to spare, so the method of section 5.2 of the architecture stands without a
-change of grid. The whole ``signoff run`` of five cells took 4.0 CPU minutes and 2.1 minutes of
-wall time (section 4), and its estimate for 15 cells is renewed as the cells come.
+The measured lines alone are twice the limit on two cores, before the block and the eight cells
+still to come. The characterisation is the largest line, and the SEL flip-flop
+is 79 % of it. The architecture, section 9, changes the method first where the line is over its
+estimate, with windows cut to the events and better starts, then the grid's slew range, and
+never the corner count. Until then the row ``plan:time:ci`` stands in ``signoff/pending``. The
+six-core run of section 2 ends inside the limit.

@@ -640,11 +640,12 @@ from a 0.1 ns ramp and Q loading four ``idsel_inv_1`` inputs (the architecture, 
      - Characterisation must fit in the 60 minutes of CI with the SEL flip-flop.
      - blocker
      - The SEL flip-flop is characterised along four data paths (IDSEL Characterisation,
-       section 4), which costs about five times the D flip-flop. A second path of a like pin
+       section 4), which costs about seven times the D flip-flop. A second path of a like pin
        starts from the first one's answers, a path that gives no clock tables runs only the
        rows it needs, and ``make check`` runs two characterisations at once. The IDSEL Run
-       Budget, section 3.5, gives the cost per corner and the estimate of the whole CI.
-     - ``make check`` prints the time of each step.
+       Budget, section 3.5, gives the cost per corner, and section 5 the whole CI on two
+       cores, which is over the limit.
+     - ``make check`` prints the time of each step (pending ``plan:time:ci``).
    * - R6, R7
      - The planted fault must need no build and be caught within a minute.
      - serious
