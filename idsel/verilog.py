@@ -133,6 +133,15 @@ def arc_delays(printed, kinds=("combinational",)):
     return found
 
 
+def top_module(cell):
+    """A top of one instance of cell, INSTANCE, with a port of each pin's name, for OpenSTA to link."""
+    pins = cell.signal_pins
+    return (f"module top ({', '.join(pin.name for pin in pins)});\n"
+            + "".join(f"  {pin.direction} {pin.name};\n" for pin in pins)
+            + f"  {cell.name} {INSTANCE} (" + ", ".join(f".{pin.name}({pin.name})" for pin in pins) + ");\n"
+            + "endmodule\n")
+
+
 def report(cell, liberty, sta, pairs, kinds, slew=SPECIFY_SLEW, load=None):
     """The arcs between pin pairs of cell that OpenSTA reads from the Liberty at a slew and load."""
     load = SPECIFY_LOAD * cell.drive if load is None else load
@@ -143,11 +152,7 @@ def report(cell, liberty, sta, pairs, kinds, slew=SPECIFY_SLEW, load=None):
     with tempfile.TemporaryDirectory(prefix="idsel-specify.") as folder:
         netlist = Path(folder) / "top.v"
         script = Path(folder) / "delays.tcl"
-        netlist.write_text(f"module top ({', '.join(pin.name for pin in pins)});\n"
-                           + "".join(f"  {pin.direction} {pin.name};\n" for pin in pins)
-                           + f"  {cell.name} {INSTANCE} ("
-                           + ", ".join(f".{pin.name}({pin.name})" for pin in pins) + ");\n"
-                           + "endmodule\n")
+        netlist.write_text(top_module(cell))
 
         # Set the command units after reading. OpenSTA takes them from the
         # Liberty, which would put the point and the delays in ps for a

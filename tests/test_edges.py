@@ -220,7 +220,7 @@ ENVIRONMENT = {"SIGNOFF_CORNER": "fast", "SIGNOFF_HEADER": "header.spice", "SIGN
 
 
 def test_signoffs_corner_is_the_specifications():
-    corner = edges.bench_corner(ENVIRONMENT, SPECIFICATION)
+    corner = corners.from_signoff(ENVIRONMENT, EdgesError, SPECIFICATION)
     assert (corner.name, corner.vdd, corner.temperature) == ("fast", 3.6, -40.0)
     assert corner.liberty.name == "idsel_fast_3p60V_m40C.lib"
 
@@ -236,7 +236,7 @@ def test_signoffs_corner_is_the_specifications():
 def test_a_bad_corner_fails(change, fault):
     environment = {key: value for key, value in {**ENVIRONMENT, **change}.items() if value is not None}
     with pytest.raises((EdgesError, corners.CornerError), match=fault):
-        edges.bench_corner(environment, SPECIFICATION)
+        corners.from_signoff(environment, EdgesError, SPECIFICATION)
 
 
 def test_a_missing_netlist_fails(tmp_path):

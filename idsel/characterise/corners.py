@@ -2,7 +2,7 @@
 # corners.py  Corners of the locked specification
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from idsel.files import read_toml
@@ -75,3 +75,23 @@ def pick(corners, names):
         raise CornerError(f"corner {', '.join(unknown)} is not in the specification "
                           f"({', '.join(corners)})")
     return [corners[name] for name in names]
+
+
+def from_signoff(environment, error, specification=SPECIFICATION):
+    """The specification's corner that signoff names in a bench's environment, with signoff's own model header.
+
+    A missing or unreadable variable, and a supply or temperature that is
+    not the specification's, raise error.
+    """
+    try:
+        name, header = environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"]
+        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise error(f"signoff did not set {missing.args[0]}") from None
+    except ValueError as problem:
+        raise error(f"signoff's corner does not read: {problem}") from None
+    corner, = pick(load(specification), [name])
+    if (vdd, temperature) != (corner.vdd, corner.temperature):
+        raise error(f"signoff's corner {name} is {vdd:g} V and {temperature:g} C, the specification's "
+                    f"{corner.vdd:g} V and {corner.temperature:g} C")
+    return replace(corner, header=Path(header))

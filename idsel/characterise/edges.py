@@ -20,6 +20,7 @@ from idsel.characterise.run import Runner
 from idsel.kit import KitError
 from idsel.manifest import ManifestError, load
 from idsel.netlist import NetlistError, subcircuit_with_ports
+from idsel.verilog import INSTANCE, top_module
 
 COMMITTED = Path("lib")
 RUNS      = Path("build") / "run" / "edges"
@@ -31,7 +32,6 @@ WORKERS   = 2
 SHARE = 0.05
 FLOOR = 2.0
 
-INSTANCE = "cell"
 HEADER   = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 SENSE    = re.compile(r"^Arc sense: (\S+)$")
 SLEW     = re.compile(r"^Slew = (\S+)$")
@@ -93,10 +93,7 @@ def liberty_slews(cell, liberty, pairs, sta="sta"):
     found = {}
     with tempfile.TemporaryDirectory(prefix="idsel-edges.") as folder:
         netlist, script = Path(folder) / "top.v", Path(folder) / "slews.tcl"
-        netlist.write_text(f"module top ({', '.join(pin.name for pin in pins)});\n"
-                           + "".join(f"  {pin.direction} {pin.name};\n" for pin in pins)
-                           + f"  {cell.name} {INSTANCE} ("
-                           + ", ".join(f".{pin.name}({pin.name})" for pin in pins) + ");\nendmodule\n")
+        netlist.write_text(top_module(cell))
         lines = [f'read_liberty "{liberty.resolve()}"', "set_cmd_units -time ns -capacitance pF",
                  f'read_verilog "{netlist}"', "link_design top",
                  f"set_load {loads(cell.drive)[0]:g} [get_ports {{{' '.join(outputs)}}}]"]
@@ -224,25 +221,6 @@ def worst(rows):
 # Bench
 # ----------------------------------------------------------------------
 
-def bench_corner(environment, specification=corners.SPECIFICATION):
-    """The specification's corner that signoff names, with signoff's own model header."""
-    try:
-        name, header = environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"]
-    except KeyError as error:
-        raise EdgesError(f"signoff did not set {error.args[0]}") from None
-    corner, = corners.pick(corners.load(specification), [name])
-    try:
-        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    except KeyError as error:
-        raise EdgesError(f"signoff did not set {error.args[0]}") from None
-    except ValueError as error:
-        raise EdgesError(f"signoff's corner does not read: {error}") from None
-    if (vdd, temperature) != (corner.vdd, corner.temperature):
-        raise EdgesError(f"signoff's corner {name} is {vdd:g} V and {temperature:g} C, the specification's "
-                         f"{corner.vdd:g} V and {corner.temperature:g} C")
-    return corners.Corner(corner.name, corner.process, vdd, temperature, corner.liberty, Path(header))
-
-
 def measure(cell, corner, netlist, folder, liberty, workers=WORKERS, sta="sta"):
     """Every compared point of the cell at the corner, simulated at the fine step."""
     subcircuit_with_ports(netlist, cell.name, cell.ports)
@@ -262,7 +240,7 @@ def bench(cell_name, environment=os.environ, manifest=None, committed=COMMITTED)
     if cell_name not in library:
         raise EdgesError(f"unknown cell {cell_name}")
     cell = library[cell_name]
-    corner = bench_corner(environment)
+    corner = corners.from_signoff(environment, EdgesError)
     netlist = Path(environment.get("SIGNOFF_NETLIST", ""))
     if not netlist.is_file():
         raise EdgesError(f"signoff gave no netlist ({netlist})")

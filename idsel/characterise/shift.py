@@ -10,7 +10,7 @@ from pathlib import Path
 
 from idsel.characterise import corners, decks, search, sequential
 from idsel.characterise.combinational import CharacteriseError, Context
-from idsel.characterise.corners import Corner, CornerError
+from idsel.characterise.corners import CornerError
 from idsel.characterise.grid import CONSTRAINT_SLEWS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, ramp
 from idsel.characterise.ngspice import Session, SimulationError, run
 from idsel.files import spec_row
@@ -251,18 +251,6 @@ def shifts(launch_contexts, capture_context, folder, tables=None):
 # Commands
 # ----------------------------------------------------------------------
 
-def bench_corner(environment):
-    """The corner that signoff names in its environment, with signoff's own model header."""
-    try:
-        return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
-                      float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
-                      Path(f"{environment['SIGNOFF_CORNER']}.lib"), Path(environment["SIGNOFF_HEADER"]))
-    except KeyError as error:
-        raise ShiftError(f"signoff did not set {error.args[0]}") from None
-    except ValueError as error:
-        raise ShiftError(f"signoff's corner does not read: {error}") from None
-
-
 def _netlist(path, cell, where):
     path = Path(path)
     if not path.is_file():
@@ -308,7 +296,7 @@ def bench(environment=os.environ, manifest=None, launch_names=(CELL,), capture_n
     unknown = [name for name in (*launch_names, capture_name) if name not in library]
     if unknown:
         raise ShiftError(f"unknown cell {', '.join(unknown)}")
-    corner = bench_corner(environment)
+    corner = corners.from_signoff(environment, ShiftError)
     capture_cell = library[capture_name]
     capture_netlist = _netlist(environment.get("SIGNOFF_NETLIST", ""), capture_cell, "signoff")
     contexts = []
